@@ -7,16 +7,24 @@ RUNS := build/signoff/receiver.sim
 PYTHON ?= python3
 NGSPICE_SCRIPTS ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts
 RTL_BUILD := build/rtl
+PACKAGES := build/python-packages.stamp
 
-.PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim
+.PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages
 
 # the test command of the README: unit tests, then the whole sign-off run
 test: pytest rtl-test rtl-synth cosim signoff pending
 
-pytest:
+# the pinned Python packages, installed once for each change of requirements.txt
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(dir $@) && touch $@
+
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(PACKAGES)
 	mkdir -p build
 	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
@@ -29,7 +37,7 @@ pending:
 	@cat signoff/pending
 
 # whole receiver at typical: PRBS7 eye, and its plot in build/eye_tt.png
-eye:
+eye: $(PACKAGES)
 	$(SIM) eye --corner tt
 	$(PYTHON) -m dowel.eyeplot $(RUNS).eye/spec/eye/tt build/eye_tt.png
 

@@ -27,14 +27,23 @@ MARGIN_V = 0.05
 CONDUCTING_A = 100e-9
 
 
+def statements(text):
+    # ngspice takes both '$' and ';' as the start of a comment after an element
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"[$;]", raw, maxsplit=1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
 def read_subcircuits():
     cells = {}
     for path in sorted((ROOT / "circuits").glob("*.sp")):
         name = None
-        for raw in path.read_text().splitlines():
-            line = raw.split(";")[0].strip()
-            if not line or line.startswith("*"):
-                continue
+        for line in statements(path.read_text()):
             words = line.split()
             if words[0].lower() == ".subckt":
                 name = words[1]

@@ -69,7 +69,8 @@ transistor in `doc/operating_points.rst`.
 ## Use
 
 The project needs `signoff`, the sign-off command of this machine, together with ngspice 45, Icarus Verilog,
-Verilator, Yosys and the SKY130 PDK under `PDK_ROOT`. Python packages are in `requirements.txt`.
+Verilator, Yosys and the SKY130 PDK under `PDK_ROOT`. The pinned Python packages of `requirements.txt` are
+installed with pip by each of the two commands below, once for each change of that file.
 
 Simulate the whole receiver at typical and write its eye plot to `build/eye_tt.png`:
 
