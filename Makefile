@@ -62,7 +62,6 @@ operating-points:
 # committed files written by the project's own generators
 generated:
 	$(PYTHON) sizing/gmid.py deck > sizing/gmid.sp
-	$(PYTHON) doc/operating_points.py deck > benches/op.sp
 	$(PYTHON) -m dowel.prbs
 
 # short Icarus run of the offset search

@@ -11,7 +11,3 @@ def generated(*command):
 
 def test_sizing_deck_is_current():
     assert generated("sizing/gmid.py", "deck") == (ROOT / "sizing" / "gmid.sp").read_text()
-
-
-def test_operating_point_deck_is_current():
-    assert generated("doc/operating_points.py", "deck") == (ROOT / "benches" / "op.sp").read_text()

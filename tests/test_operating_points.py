@@ -2,7 +2,10 @@ import importlib.util
 import re
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "op_netlist"
 MOS_LINE = re.compile(r"^\s*(x\S+)\s.*?\b(sky130_fd_pr__[np]fet_01v8)\b", re.IGNORECASE)
 
 
@@ -13,10 +16,13 @@ def load_script():
     return module
 
 
-def transistor_lines(path):
+SCRIPT = load_script()
+
+
+def transistor_lines(text):
     # every line that names a transistor model, found without the script's own comment handling
     found = {}
-    for raw in path.read_text().splitlines():
+    for raw in text.splitlines():
         if raw.lstrip().startswith("*"):
             continue
         match = MOS_LINE.match(raw)
@@ -25,33 +31,93 @@ def transistor_lines(path):
     return found
 
 
+def circuit_lines():
+    return {path.stem: transistor_lines(path.read_text()) for path in (ROOT / "circuits").glob("*.sp")}
+
+
 def test_every_transistor_yields_its_kit_model():
-    script = load_script()
-    cells = script.read_subcircuits()
-    for path in sorted((ROOT / "circuits").glob("*.sp")):
-        parsed = {instance: model for instance, model in cells.get(path.stem, []) if "fet" in model}
-        assert parsed == transistor_lines(path), path.name
+    cells = SCRIPT.read_subcircuits(SCRIPT.circuit_texts())
+    for name, lines in circuit_lines().items():
+        parsed = {instance: model for instance, model in cells.get(name, []) if "fet" in model}
+        assert parsed == lines, name
 
 
-def test_every_transistor_is_probed():
-    script = load_script()
-    cells = script.read_subcircuits()
-    lines = {path.stem: transistor_lines(path) for path in (ROOT / "circuits").glob("*.sp")}
+def flattened_count(cells, lines, cell):
+    own = len(lines.get(cell, {}))
+    return own + sum(flattened_count(cells, lines, model) for _, model in cells[cell] if model in cells)
 
-    def count(cell):
-        own = len(lines.get(cell, {}))
-        children = [model for _, model in cells[cell] if model in cells]
-        return own + sum(count(child) for child in children)
 
-    deck = script.deck()
+def test_every_transistor_of_the_schematic_is_probed():
+    cells = SCRIPT.read_subcircuits(SCRIPT.circuit_texts())
+    found = list(SCRIPT.devices(cells))
+    deck = SCRIPT.deck(found, "header.spice", "cells.spice")
     probes = [line for line in deck.splitlines() if line.startswith("wrdata op")]
-    assert len(probes) == count(script.TOP)
-    assert f"echo op_devices = {count(script.TOP)}" in deck
+    assert len(probes) == len(found) == flattened_count(cells, circuit_lines(), SCRIPT.TOP)
+    assert f"wrdata op0.dat {SCRIPT.probe(found[0][0], found[0][1])}[vds]" in deck
+
+
+def test_extracted_cell_replaces_its_schematic():
+    text = (CASES / "extracted_gain_cell.spice").read_text()
+    cells = SCRIPT.bench_cells(text)
+    names = [name for name, _, block, _ in SCRIPT.devices(cells) if block == "gain_cell"]
+    # three cells of three extracted transistors each, the dummy included; none of the schematic's names
+    assert len(names) == 9
+    assert "xdut.xla.xcell2.x1" in names
+    assert not any(name.endswith(".xm1p") for name in names)
+    # the other blocks still come from circuits/
+    assert any(block == "tia" for _, _, block, _ in SCRIPT.devices(cells))
 
 
 def test_dollar_comment_is_not_a_model():
-    script = load_script()
     text = "xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ 15.5 uA, VDSAT\n"
-    assert script.statements(text) == ["xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
+    assert SCRIPT.statements(text) == ["xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
     text = "xm1 d g s b sky130_fd_pr__pfet_01v8 w=1 ; 20 uA\n+ l=0.5\n"
-    assert script.statements(text) == ["xm1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.5"]
+    assert SCRIPT.statements(text) == ["xm1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.5"]
+
+
+def write_run(folder, rows):
+    SCRIPT.write_devices(folder, [(name, kind, block, name.split(".")[-1]) for name, kind, block, _ in rows])
+    for index, (name, kind, _, values) in enumerate(rows):
+        header = "op " + " ".join(f"{SCRIPT.probe(name, kind)}[{p}]" for p in SCRIPT.PARAMETERS)
+        numbers = "0 " + " ".join(str(values[p]) for p in SCRIPT.PARAMETERS)
+        (Path(folder) / f"op{index}.dat").write_text(header + "\n" + numbers + "\n")
+
+
+SATURATED = {"vds": 0.6, "vgs": 0.8, "vdsat": 0.2, "vth": 0.6, "id": 1e-4, "gm": 1e-3}
+TRIODE = {"vds": 0.1, "vgs": 0.9, "vdsat": 0.2, "vth": 0.6, "id": 1e-4, "gm": 1e-3}
+MARGINAL = {"vds": 0.23, "vgs": 0.8, "vdsat": 0.2, "vth": 0.6, "id": 1e-4, "gm": 1e-3}
+OFF = {"vds": 0.0, "vgs": 0.0, "vdsat": 0.05, "vth": 0.6, "id": 1e-15, "gm": 0.0}
+
+
+def test_table_counts_devices_below_saturation(tmp_path, capsys):
+    write_run(tmp_path, [("xdut.xtiam.xmn", "nfet", "tia", SATURATED),
+                         ("xdut.xla.xcell1.x4", "nfet", "gain_cell", TRIODE),
+                         ("xdut.xla.xcell1.x5", "nfet", "gain_cell", MARGINAL),
+                         ("xdut.xla.xcell1.x6", "nfet", "gain_cell", OFF),
+                         ("xdut.xlatch.xm1", "nfet", "strongarm_latch", TRIODE)])
+    SCRIPT.table(tmp_path)
+    assert capsys.readouterr().out.split("\n")[:2] == ["op_devices = 5", "op_analog_devices_below_saturation = 2"]
+
+
+def test_missing_or_garbled_run_fails(tmp_path):
+    write_run(tmp_path, [("xdut.xtiam.xmn", "nfet", "tia", SATURATED), ("xdut.xtiam.xmp", "pfet", "tia", SATURATED)])
+    (tmp_path / "op1.dat").unlink()
+    with pytest.raises(SystemExit, match="missing"):
+        SCRIPT.table(tmp_path)
+    write_run(tmp_path, [("xdut.xtiam.xmn", "nfet", "tia", SATURATED)])
+    (tmp_path / "op0.dat").write_text((tmp_path / "op0.dat").read_text().replace("0.6", "nan?", 1))
+    with pytest.raises(SystemExit, match="not a number"):
+        SCRIPT.table(tmp_path)
+    write_run(tmp_path, [("xdut.xtiam.xmn", "nfet", "tia", dict(SATURATED, vdsat=float("nan")))])
+    with pytest.raises(SystemExit, match="finite"):
+        SCRIPT.table(tmp_path)
+    (tmp_path / "devices.txt").write_text("xdut.xtiam.xmn nfet\n")
+    with pytest.raises(SystemExit, match="garbled"):
+        SCRIPT.table(tmp_path)
+
+
+def test_bench_needs_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit, match="unset"):
+        SCRIPT.bench()
