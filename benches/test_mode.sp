@@ -1,6 +1,10 @@
-* Test mode: open-loop offset by a DC sweep, then the offset search, on one instance
+* Test mode: open-loop offset by a DC sweep, the offset search at TCK 5 MHz, and the chain's settling at each decision, on one instance
 .include "$ROOT/circuits/limiting_amp.sp"
 .include "$ROOT/circuits/receiver.sp"
+
+* TCK period of the tester's procedure (5 MHz). The search at 50 MHz runs with --at tck_period=20n.
+.param tck_period=200n
+.csparam tck_period={tck_period}
 
 vdd vdd 0 {vdd}
 
@@ -13,12 +17,15 @@ cpad in 0 50f
 ibias 0 ibias dc 20u
 rbias ibias 0 10meg
 
-* tester pins through 50 Ohm, TCK at 50 MHz with rising edges at 40 ns, 60 ns, ... 300 ns
-vtck tck_src 0 pulse(0 {vdd} 40n 100p 100p 9.9n 20n)
+* Tester pins through 50 Ohm. The search starts from normal operation with the loop settled: TEST_EN
+* rises at 10 ns, RST_N at 20 ns with TCK low, and rising edge k of TCK is at 40 ns + (k - 0.5) T, so
+* the latch decides on the code of edge k at 40 ns + k T.
+vtck tck_src 0 pulse(0 {vdd} {40n + tck_period/2} 100p 100p {tck_period/2 - 100p} {tck_period})
 rtck tck_src tck 50
 vrst_n rst_n_src 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst_n rst_n_src rst_n 50
-vtest_en test_en_src 0 dc {vdd}
+vtest_en test_en_step 0 pwl(0 0 10n 0 10.1n {vdd})
+vtest_en_force test_en_src test_en_step 0
 rtest_en test_en_src test_en 50
 
 xdut in outp outn ibias test_en tck comp d5 d4 d3 d2 d1 d0 vdd 0 receiver
@@ -35,8 +42,9 @@ abridge_out [dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d sdo_d done_d] [dac5 dac4 
 csdo sdo 0 2f
 cdone done 0 2f
 
-* The controller holds u = 0 while RST_N is low, so these sources alone set the DAC code in the DC
-* sweep (u = 32, c = 0). They are 0 V during the search.
+* The controller holds u = 0 in every DC analysis, because RST_N is low at time zero, so these
+* sources alone set the DAC code there, and vtest_en_force holds TEST_EN high. They are 0 V during
+* the search.
 vforce5 d5 dac5 0
 vforce4 d4 dac4 0
 vforce3 d3 dac3 0
@@ -49,31 +57,86 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save v(vdd) v(outp) v(outn) v(sdo) v(done)
+save v(vdd) v(outp) v(outn) v(sdo) v(done) v(test_en) v(xdut.in) v(xdut.ind) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.lsd) v(xdut.lsm)
 
-* open-loop DC sweep at code c = 0
+* open-loop DC sweep at code c = 0, with the first cell's input for the chain's DC gain
 op
 let value = v(vdd)
 set supply = $&value
+alter vtest_en_force dc=$supply
 alter vforce5 dc=$supply
 dc ipd -20u 20u 0.5u
 let vdiff = v(outp) - v(outn)
-wrdata sweep.dat vdiff
+let vshift = v(xdut.lsd) - v(xdut.lsm)
+wrdata sweep.dat vdiff vshift
 
-* search: RST_N released at 20 ns, 14 clocks, SDO sampled on the falling edges after edges 8 to 13
+* search, 14 clocks from 40 ns
+alter vtest_en_force dc=0
 alter vforce5 dc=0
-tran 20p 300n 0 20p
+let stop = 40n + 13.5*tck_period
+tran 50p $&stop 0 0.2n
+set search_plot = $curplot
+let input = v(xdut.lsd) - v(xdut.lsm)
+
+* SDO on the falling edges after edges 8 to 13, MSB first
 let levels = vector(6)
 let k = 0
 while k < 6
-  let at = 190n + k * 20n
+  let at = 40n + (k + 8)*tck_period
+  let level = -1
   meas tran level find v(sdo) at=$&at
+  if level lt 0
+    echo "Error: SDO was not sampled at $&at s"
+  end
   let levels[k] = level / v(vdd)[0]
   let k = k + 1
 end
 echo $&levels > code.txt
-meas tran done_level find v(done) at=295n
+let at = 40n + 13.25*tck_period
+let done_level = -1
+meas tran done_level find v(done) at=$&at
 let done_fraction = done_level / v(vdd)[0]
 echo $&done_fraction > done.txt
+
+* Decisions after edges 1 to 6: the code and the first cell's input at the falling edge, then the
+* same code held in an operating point for the settled input. Each line is the time, the six DAC
+* lines (D5 first) as fractions of the supply, and the input in the search and settled.
+let k = 1
+while k le 6
+  let at = 40n + k*tck_period
+  set decision_at = $&at
+  set decision_levels = ""
+  foreach bit 5 4 3 2 1 0
+    let level = -1
+    meas tran level find v(d$bit) at=$&at
+    if level lt 0
+      echo "Error: D$bit was not sampled at $&at s"
+    end
+    let fraction = level / v(vdd)[0]
+    set decision_levels = "$decision_levels $&fraction"
+    if fraction gt 0.5
+      alter vforce$bit dc=$supply
+    else
+      alter vforce$bit dc=0
+    end
+  end
+  let searched = 1e6
+  meas tran searched find input at=$&at
+  if searched gt 1e5
+    echo "Error: the first cell's input was not sampled at $&at s"
+  end
+  set searched = $&searched
+  alter vtest_en_force dc=$supply
+  op
+  let settled = v(xdut.lsd) - v(xdut.lsm)
+  set settled = $&settled
+  setplot $search_plot
+  if k eq 1
+    echo "$decision_at $decision_levels $searched $settled" > decisions.txt
+  else
+    echo "$decision_at $decision_levels $searched $settled" >> decisions.txt
+  end
+  let k = k + 1
+end
 .endc
 .end

@@ -373,6 +373,55 @@ def code_error_ua(bits, current, vdiff):
     return abs(code_reading_ua(bits) - offset), offset
 
 
+# Settling of the chain at the search's decisions
+
+DAC_BITS = 6
+GAIN_FIT_UA = 2.0
+
+
+def gain_near_trip(current, vdiff, vshift, half_width_ua=GAIN_FIT_UA):
+    check_arrays(current, vshift)
+    trip = trip_point(current, vdiff)
+    near = np.abs(current - trip) <= half_width_ua * 1e-6
+    if np.count_nonzero(near) < 3:
+        raise MeasureError(f"fewer than three sweep points lie within {half_width_ua} uA of the trip point "
+                           f"at {trip * 1e6:.3f} uA")
+    slope = float(np.polyfit(current[near], vshift[near], 1)[0])
+    if slope <= 0:
+        raise MeasureError("the first cell's input falls as the photocurrent rises, so its sign is inverted")
+    return slope
+
+
+def trial_code_problem(decision, code, final):
+    # Decision d tries bit 5 - d on the bits already kept, which the final code still holds.
+    trial = DAC_BITS - 1 - decision
+    kept = final >> (trial + 1)
+    if code >> (trial + 1) != kept or code & ((2 << trial) - 1) != 1 << trial:
+        return (f"the DAC code at decision {decision + 1} is {code}, not the trial code "
+                f"{(kept << (trial + 1)) | (1 << trial)} of a search that ends on {final}")
+    return None
+
+
+def settling_errors_ua(codes, searched, settled, final, gain):
+    if len(codes) != DAC_BITS or len(searched) != DAC_BITS or len(settled) != DAC_BITS:
+        raise MeasureError(f"{len(codes)} decisions, not {DAC_BITS}")
+    if not 0 <= final < 2 ** DAC_BITS:
+        raise MeasureError(f"the final DAC code {final} is out of range")
+    for decision, code in enumerate(codes):
+        problem = trial_code_problem(decision, code, final)
+        if problem:
+            raise MeasureError(problem)
+    errors = (np.asarray(searched, dtype=float) - np.asarray(settled, dtype=float)) / gain * 1e6
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a settling error is NaN or infinite")
+    return errors
+
+
+def worst_settling_error_ua(errors):
+    worst = int(np.argmax(np.abs(errors)))
+    return float(abs(errors[worst])), worst
+
+
 # Offset loop under data
 
 def period_mean(time, value, start, period):

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -73,8 +74,18 @@ def post_test_mode(folder):
     if done < 0.8:
         raise MeasureError(f"DONE is at {done:.2f} of the supply after the last bit, so the search did not finish")
     error, offset = measure.code_error_ua(bits, sweep.scale, sweep.real("vdiff"))
-    notes = [f"code {measure.signed_code(bits)} read as {measure.code_reading_ua(bits):.2f} uA"]
-    return [("code_error_ua", error), ("open_loop_offset_ua", offset)], notes
+
+    codes, searched, settled = read_decisions(folder / "decisions.txt")
+    gain = measure.gain_near_trip(sweep.scale, sweep.real("vdiff"), sweep.real("vshift"))
+    final = measure.signed_code(bits) + 32
+    errors = measure.settling_errors_ua(codes, searched, settled, final, gain)
+    settling, worst = measure.worst_settling_error_ua(errors)
+
+    notes = [f"code {measure.signed_code(bits)} read as {measure.code_reading_ua(bits):.2f} uA",
+             f"DAC codes {' '.join(str(code) for code in codes)} at decisions 1 to 6, settling errors "
+             f"{' '.join(f'{value:+.4f}' for value in errors)} uA through {gain * 1e-3:.4g} mV/uA at the first "
+             f"cell's input, worst at decision {worst + 1}"]
+    return [("code_error_ua", error), ("open_loop_offset_ua", offset), ("settling_error_ua", settling)], notes
 
 
 def post_open_loop(folder):
@@ -112,6 +123,33 @@ def read_bits(path):
     if any(0.2 < level < 0.8 for level in levels):
         raise DataError(f"{path} holds a level between 0.2 and 0.8 of the supply: {levels}")
     return [1 if level >= 0.8 else 0 for level in levels]
+
+
+def read_decisions(path):
+    path, lines = read_lines(path)
+    if len(lines) != 6:
+        raise DataError(f"{path} holds {len(lines)} decisions, not six")
+    times, codes, searched, settled = [], [], [], []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) != 9:
+            raise DataError(f"{path}, line {number}: {len(words)} fields, expected time, six DAC lines and two inputs")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise DataError(f"{path}, line {number}: something other than numbers: {words}")
+        if not all(math.isfinite(value) for value in values):
+            raise DataError(f"{path}, line {number}: a value is not finite")
+        levels = values[1:7]
+        if any(0.2 < level < 0.8 for level in levels):
+            raise DataError(f"{path}, line {number}: a DAC line between 0.2 and 0.8 of the supply: {levels}")
+        times.append(values[0])
+        codes.append(int("".join("1" if level >= 0.8 else "0" for level in levels), 2))
+        searched.append(values[7])
+        settled.append(values[8])
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise DataError(f"{path}: the decision times do not rise")
+    return codes, searched, settled
 
 
 BENCHES = {"eye": post_eye, "ac": post_ac, "noise": post_noise, "stability": post_stability,
