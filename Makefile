@@ -77,7 +77,7 @@ rtl-synth: rtl/offset_search.sv
 	mkdir -p $(RTL_BUILD)
 	TMPDIR=/tmp yosys -q -l $(RTL_BUILD)/offset_search_synth.log -p "read_slang $<; synth -top offset_search; stat"
 
-# Verilator model of the controller for d_cosim in benches/search.sp.
+# Verilator model of the controller for d_cosim in benches/test_mode.sp.
 # vlnggen takes only .v sources. Verilator rather than Icarus, because a VVP model runs in one analysis
 # only and the bench needs DC analyses before the search.
 cosim: $(RTL_BUILD)/offset_search.so
