@@ -422,6 +422,59 @@ def worst_settling_error_ua(errors):
     return float(abs(errors[worst])), worst
 
 
+# Slow tail of the largest DAC step
+
+STEP_TIME = 20e-9
+STEP_UA = 16.0
+TAIL_START = 10e-9
+TAIL_END = 80e-9
+FIT_FALL = math.exp(-3)
+SETTLED_FRACTION = 1e-4
+# falling edge of TCK after edge 1 at 50 MHz and at 5 MHz
+DECISION_DELAYS = {"error_50mhz_ua": 10e-9, "error_5mhz_ua": 100e-9}
+
+
+def step_tail(time, vshift, step_time=STEP_TIME, step_ua=STEP_UA):
+    check_arrays(time, vshift)
+    if time[0] > step_time - 1e-9 or time[-1] < step_time + 2 * TAIL_END:
+        raise MeasureError(f"the run from {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns does not hold the "
+                           f"step at {step_time * 1e9:.4g} ns and {2 * TAIL_END * 1e9:.4g} ns after it")
+    before = float(np.interp(step_time - 1e-9, time, vshift))
+    final = float(vshift[-1])
+    swing = final - before
+    if swing <= 0:
+        raise MeasureError("the first cell's input falls as the DAC code rises, so its sign is inverted")
+    late = np.interp(time[-1] - 20e-9, time, vshift) - final
+    if abs(late) > SETTLED_FRACTION * swing:
+        raise MeasureError(f"the input is still {late * 1e6:.3g} uV from its final value 20 ns before the end")
+
+    # The fit runs over the first three time constants after the fast poles have died, and the
+    # tail must then stay small, so that ringing or a second slow pole is refused rather than fitted.
+    window = (time >= step_time + TAIL_START) & (time <= step_time + TAIL_END)
+    moments = time[window] - step_time
+    tail = vshift[window] - final
+    first = abs(tail[0])
+    if first == 0:
+        raise MeasureError(f"the input has no tail {TAIL_START * 1e9:.3g} ns after the step")
+    small = np.nonzero(np.abs(tail) < FIT_FALL * first)[0]
+    stop = small[0] if small.size else len(tail)
+    if stop < 5:
+        raise MeasureError("fewer than five points in the tail's fit window")
+    if not (np.all(tail[:stop] < 0) or np.all(tail[:stop] > 0)):
+        raise MeasureError("the tail crosses its final value in the fit window, so it is not one slow pole")
+    if np.any(np.abs(tail[stop:]) > math.exp(-2) * first):
+        raise MeasureError("the tail rises again after its fit window, so it is not one slow pole")
+    slope, intercept = np.polyfit(moments[:stop], np.log(np.abs(tail[:stop])), 1)
+    if slope >= 0:
+        raise MeasureError("the tail grows after the step")
+
+    figures = {"doublet_share": float(np.exp(intercept) / swing), "doublet_tau_ns": float(-1e9 / slope)}
+    for name, delay in DECISION_DELAYS.items():
+        error = float(np.interp(step_time + delay, time, vshift)) - final
+        figures[name] = abs(error) / swing * step_ua
+    return figures
+
+
 # Offset loop under data
 
 def period_mean(time, value, start, period):

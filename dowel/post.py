@@ -111,6 +111,13 @@ def post_loop_range(folder):
     return [("worst_residual_ua", worst)], [f"worst at {where * 1e6:.3g} uA of mean input"]
 
 
+def post_dac_step(folder):
+    table = read_table(folder / "step.dat", "time")
+    found = measure.step_tail(table.scale, table.real("vshift"))
+    names = ("doublet_share", "doublet_tau_ns", "error_50mhz_ua", "error_5mhz_ua")
+    return [(name, found[name]) for name in names], []
+
+
 def read_bits(path):
     path, lines = read_lines(path)
     words = " ".join(lines).split()
@@ -152,7 +159,7 @@ def read_decisions(path):
     return codes, searched, settled
 
 
-BENCHES = {"eye": post_eye, "ac": post_ac, "noise": post_noise, "stability": post_stability,
+BENCHES = {"eye": post_eye, "dac_step": post_dac_step, "ac": post_ac, "noise": post_noise, "stability": post_stability,
            "offset": post_offset, "test_mode": post_test_mode, "open_loop": post_open_loop,
            "loop_under_data": post_loop_under_data,
            "loop_range": post_loop_range}
