@@ -36,7 +36,7 @@ Each value is the worst over the corners the row names.
 | offset (30 seeds, 3 sigma) | within 2 uA | -0.25 to +0.64 uA | tt | schematic, bench offset |
 | power | at most 30 mW | 13.0 mW | tt | schematic, bench eye |
 | test_code | at most 1.5 uA | 0.25 uA | tt | schematic with the RTL, bench test_mode |
-| test_code_mismatch (5 seeds) | at most 1.5 uA | 0.69 uA | tt | schematic with the RTL, bench test_mode |
+| test_code_mismatch (5 seeds) | at most 1.5 uA | 0.24 uA | tt | schematic with the RTL, bench test_mode |
 | tia_stability | at least 45 deg | 68.5 deg | ss_hot | schematic, bench stability |
 | gain_cell_stability | at most 1 dB | 0 dB | every corner | schematic, bench stability |
 | offset_loop_stability | at least 45 deg | 81.7 deg | ss_hot | schematic, bench stability |
@@ -50,11 +50,16 @@ The project's own rows, from its design review, are in the same run:
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | latch_decision (wrong decisions at plus and minus 1 mV) | 0 | 0 | every corner | schematic, bench latch |
-| search_corners (DAC, latch and RTL on a stand-in load) | at most 1.5 uA | 0.15 uA | every corner | schematic with the RTL, bench search |
+| test_code_corners (whole receiver in test mode) | at most 1.5 uA | 0.25 uA | ss_hot, ff_cold | schematic with the RTL, bench test_mode |
+| test_settling (every decision of the search against settled) | at most 0.1 uA | 0.027 uA | ss_hot | schematic with the RTL, bench test_mode |
 | saturation (conducting devices within 50 mV of VDSAT) | 0 | 0 | every corner | schematic, bench op |
 | open_loop_offset (30 seeds, 3 sigma) | within 15.5 uA | -5.0 to +4.7 uA | tt | schematic, bench open_loop |
 | level_shift_match (30 seeds, sigma) | at most 2.8 mV | 2.5 mV | tt | schematic, bench open_loop |
 | loop_range (mean input from -10 to +30 uA) | at most 2 uA | 0.63 uA | ss_hot | schematic, bench loop_range |
+
+The test-mode rows test_code_mismatch, test_code_corners and test_settling come from
+`signoff sim signoff/receiver.toml test_mode --corner tt,ss_hot,ff_cold --samples 5` with TCK at 5 MHz, not yet
+from a whole run. test_code read 0.25 uA there too.
 
 ![Eye at tt](doc/eye_tt.png)
 
@@ -65,6 +70,23 @@ The run ends SIGNOFF OPEN: what is not built yet (the model, the controller's ow
 layout and its analog configuration) stands in `signoff/pending`, which the test command prints. The design and its failures are in
 `doc/design_notes.rst`, the review findings in `doc/design_review.rst`, and the operating point of every
 transistor in `doc/operating_points.rst`.
+
+## Test mode
+
+The tester reads the offset with no light on the photodiode. TCK runs at 5 MHz with a 50% duty cycle. A
+faster clock leaves the chain unsettled at the latch decisions (design notes, section Settling and the test
+clock).
+
+| Step | Pins |
+|---|---|
+| 1 | Hold RST_N and TCK low, and raise TEST_EN. |
+| 2 | Release RST_N 10 ns or more later, with TCK still low. |
+| 3 | Give 14 TCK periods of 200 ns, the first rising edge 120 ns or more after RST_N. |
+| 4 | Sample SDO on the falling edges after rising edges 8 to 13, MSB first, as the signed code c. |
+| 5 | Check that DONE is high after edge 13. |
+
+The offset is 0.5 (c + 0.5) uA, referred to the photocurrent. A search that did not run reads c = -32. The
+bench test_mode runs exactly these steps on the whole receiver, starting from normal operation.
 
 ## Use
 
