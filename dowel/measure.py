@@ -373,6 +373,108 @@ def code_error_ua(bits, current, vdiff):
     return abs(code_reading_ua(bits) - offset), offset
 
 
+# Settling of the chain at the search's decisions
+
+DAC_BITS = 6
+GAIN_FIT_UA = 2.0
+
+
+def gain_near_trip(current, vdiff, vshift, half_width_ua=GAIN_FIT_UA):
+    check_arrays(current, vshift)
+    trip = trip_point(current, vdiff)
+    near = np.abs(current - trip) <= half_width_ua * 1e-6
+    if np.count_nonzero(near) < 3:
+        raise MeasureError(f"fewer than three sweep points lie within {half_width_ua} uA of the trip point "
+                           f"at {trip * 1e6:.3f} uA")
+    slope = float(np.polyfit(current[near], vshift[near], 1)[0])
+    if slope <= 0:
+        raise MeasureError("the first cell's input falls as the photocurrent rises, so its sign is inverted")
+    return slope
+
+
+def trial_code_problem(decision, code, final):
+    # Decision d tries bit 5 - d on the bits already kept, which the final code still holds.
+    trial = DAC_BITS - 1 - decision
+    kept = final >> (trial + 1)
+    if code >> (trial + 1) != kept or code & ((2 << trial) - 1) != 1 << trial:
+        return (f"the DAC code at decision {decision + 1} is {code}, not the trial code "
+                f"{(kept << (trial + 1)) | (1 << trial)} of a search that ends on {final}")
+    return None
+
+
+def settling_errors_ua(codes, searched, settled, final, gain):
+    if len(codes) != DAC_BITS or len(searched) != DAC_BITS or len(settled) != DAC_BITS:
+        raise MeasureError(f"{len(codes)} decisions, not {DAC_BITS}")
+    if not 0 <= final < 2 ** DAC_BITS:
+        raise MeasureError(f"the final DAC code {final} is out of range")
+    for decision, code in enumerate(codes):
+        problem = trial_code_problem(decision, code, final)
+        if problem:
+            raise MeasureError(problem)
+    errors = (np.asarray(searched, dtype=float) - np.asarray(settled, dtype=float)) / gain * 1e6
+    if not np.all(np.isfinite(errors)):
+        raise MeasureError("a settling error is NaN or infinite")
+    return errors
+
+
+def worst_settling_error_ua(errors):
+    worst = int(np.argmax(np.abs(errors)))
+    return float(abs(errors[worst])), worst
+
+
+# Slow tail of the largest DAC step
+
+STEP_TIME = 20e-9
+STEP_UA = 16.0
+TAIL_START = 10e-9
+TAIL_END = 80e-9
+FIT_FALL = math.exp(-3)
+SETTLED_FRACTION = 1e-4
+# falling edge of TCK after edge 1 at 50 MHz and at 5 MHz
+DECISION_DELAYS = {"error_50mhz_ua": 10e-9, "error_5mhz_ua": 100e-9}
+
+
+def step_tail(time, vshift, step_time=STEP_TIME, step_ua=STEP_UA):
+    check_arrays(time, vshift)
+    if time[0] > step_time - 1e-9 or time[-1] < step_time + 2 * TAIL_END:
+        raise MeasureError(f"the run from {time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns does not hold the "
+                           f"step at {step_time * 1e9:.4g} ns and {2 * TAIL_END * 1e9:.4g} ns after it")
+    before = float(np.interp(step_time - 1e-9, time, vshift))
+    final = float(vshift[-1])
+    swing = final - before
+    if swing <= 0:
+        raise MeasureError("the first cell's input falls as the DAC code rises, so its sign is inverted")
+    late = np.interp(time[-1] - 20e-9, time, vshift) - final
+    if abs(late) > SETTLED_FRACTION * swing:
+        raise MeasureError(f"the input is still {late * 1e6:.3g} uV from its final value 20 ns before the end")
+
+    # The fit runs over the first three time constants after the fast poles have died, and the
+    # tail must then stay small, so that ringing or a second slow pole is refused rather than fitted.
+    window = (time >= step_time + TAIL_START) & (time <= step_time + TAIL_END)
+    moments = time[window] - step_time
+    tail = vshift[window] - final
+    first = abs(tail[0])
+    if first == 0:
+        raise MeasureError(f"the input has no tail {TAIL_START * 1e9:.3g} ns after the step")
+    small = np.nonzero(np.abs(tail) < FIT_FALL * first)[0]
+    stop = small[0] if small.size else len(tail)
+    if stop < 5:
+        raise MeasureError("fewer than five points in the tail's fit window")
+    if not (np.all(tail[:stop] < 0) or np.all(tail[:stop] > 0)):
+        raise MeasureError("the tail crosses its final value in the fit window, so it is not one slow pole")
+    if np.any(np.abs(tail[stop:]) > math.exp(-2) * first):
+        raise MeasureError("the tail rises again after its fit window, so it is not one slow pole")
+    slope, intercept = np.polyfit(moments[:stop], np.log(np.abs(tail[:stop])), 1)
+    if slope >= 0:
+        raise MeasureError("the tail grows after the step")
+
+    figures = {"doublet_share": float(np.exp(intercept) / swing), "doublet_tau_ns": float(-1e9 / slope)}
+    for name, delay in DECISION_DELAYS.items():
+        error = float(np.interp(step_time + delay, time, vshift)) - final
+        figures[name] = abs(error) / swing * step_ua
+    return figures
+
+
 # Offset loop under data
 
 def period_mean(time, value, start, period):
