@@ -1,4 +1,4 @@
-Gain cell loaded by the next cell: gain, bandwidth, damping, offset, DC levels and saturation margins
+Gain cell loaded by the next cell: gain, bandwidth, damping, offset and DC levels
 
 vdd vdd 0 {vdd}
 
@@ -26,22 +26,9 @@ option numdgt=7
 * a failed operating point must stop the run, not fall back to a transient one
 optran 1 1 1 0 1n 0
 save v(sp) v(inp) v(inn) v(o1p) v(o1n)
-* Device parameters are named through variables, because $name[...] reads as a list index
-* and a dot after $name continues the variable name.
-set nfet = .msky130_fd_pr__nfet_01v8
-set vds = "[vds]"
-set vdsat = "[vdsat]"
-set id = "[id]"
 
-* Saturation at the lowest input common mode (1.15 V)
+* Output common mode at the lowest input common mode (1.15 V)
 op
-let input = v(inp)
-echo "low_in_cm $&input" > cell_op.txt
-foreach dev xm1p xm1n xt1 xm2p xm2n xt2 xmfp xmfn xtf
-  let drain = @m.xdut.$dev$nfet$vds
-  let saturation = @m.xdut.$dev$nfet$vdsat
-  echo "low.$dev $&drain $&saturation" >> cell_op.txt
-end
 let cm = (v(o1p) + v(o1n)) / 2
 
 * Input at the cell's own output common mode, as for cells 2 and 3
@@ -49,18 +36,11 @@ alter vinp dc = cm
 alter vinn dc = cm
 op
 let input = v(inp)
-echo "own_in_cm $&input" >> cell_op.txt
-foreach dev xm1p xm1n xt1 xm2p xm2n xt2 xmfp xmfn xtf
-  let drain = @m.xdut.$dev$nfet$vds
-  let saturation = @m.xdut.$dev$nfet$vdsat
-  echo "own.$dev $&drain $&saturation" >> cell_op.txt
-end
 let cm = (v(o1p) + v(o1n)) / 2
 let out_diff = v(o1p) - v(o1n)
-let tail = @m.xdut.xt1$nfet$id + @m.xdut.xt2$nfet$id + @m.xdut.xtf$nfet$id
-echo "out_cm $&cm" >> cell_op.txt
-echo "out_diff $&out_diff" >> cell_op.txt
-echo "tail $&tail" >> cell_op.txt
+echo "own_in_cm $&input" > cell_levels.txt
+echo "out_cm $&cm" >> cell_levels.txt
+echo "out_diff $&out_diff" >> cell_levels.txt
 
 ac dec 50 1e7 3e10
 let response = v(o1p,o1n) / v(inp,inn)

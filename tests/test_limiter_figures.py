@@ -180,13 +180,8 @@ def test_bad_values_fail(name):
 # Post scripts on a synthetic run folder
 
 def write_cell_run(folder, out_diff=0.0033):
-    devices = ["xm1p", "xm1n", "xt1", "xm2p", "xm2n", "xt2", "xmfp", "xmfn", "xtf"]
-    lines = ["low_in_cm 1.15"]
-    lines += [f"low.{device} {0.33 if device == 'xt1' else 0.9} 0.15" for device in devices]
-    lines += ["own_in_cm 1.57"]
-    lines += [f"own.{device} 0.8 0.15" for device in devices]
-    lines += ["out_cm 1.57", f"out_diff {out_diff}", "tail 0.0008"]
-    (folder / "cell_op.txt").write_text("\n".join(lines) + "\n")
+    levels = ["own_in_cm 1.57", "out_cm 1.57", f"out_diff {out_diff}"]
+    (folder / "cell_levels.txt").write_text("\n".join(levels) + "\n")
     transfer = second_order(10 ** (10 / 20), 3e9, 1 / math.sqrt(2))
     admittance = 2j * np.pi * FREQUENCY * 40e-15
     rows = [" frequency      response       response       admittance     admittance"]
@@ -195,13 +190,24 @@ def write_cell_run(folder, out_diff=0.0033):
     (folder / "cell_ac.txt").write_text("\n".join(rows) + "\n")
 
 
-def run_post(module, folder):
+def write_cell_op_run(folder, worst="low"):
+    devices = ["xm1p", "xm1n", "xt1", "xm2p", "xm2n", "xt2", "xmfp", "xmfn", "xtf"]
+    other = "own" if worst == "low" else "low"
+    lines = ["low_in_cm 1.15", "own_in_cm 1.57"]
+    lines += [f"{worst}.{device} {0.33 if device == 'xt1' else 0.9} 0.15" for device in devices]
+    lines += [f"{other}.{device} 0.8 0.15" for device in devices]
+    lines += ["tail 0.0008"]
+    (folder / "cell_op.txt").write_text("\n".join(lines) + "\n")
+
+
+def run_post(module, folder, *arguments):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = str(folder)
     result = subprocess.run(
-        [sys.executable, "-m", f"benches.{module}"], cwd=ROOT, capture_output=True, text=True, env=environment
+        [sys.executable, "-m", f"benches.{module}", *arguments], cwd=ROOT, capture_output=True, text=True,
+        env=environment,
     )
     figures = {}
     for line in result.stdout.splitlines():
@@ -217,12 +223,11 @@ def test_cell_post_on_known_run(tmp_path):
     assert code == 0
     assert figures["cell_gain_db"] == pytest.approx(10, abs=0.01)
     assert figures["cell_f3db_ghz"] == pytest.approx(3.0, rel=0.01)
+    assert figures["cell_zeta"] == pytest.approx(0.707, abs=0.01)
     assert figures["cell_offset_mv"] == pytest.approx(3.3 / 10 ** (10 / 20), rel=0.01)
-    assert figures["cell_margin_low_cm_v"] == pytest.approx(0.18)
-    assert figures["cell_margin_own_cm_v"] == pytest.approx(0.65)
-    assert figures["cell_margin_v"] == pytest.approx(0.18)
-    assert figures["cell_tail_ma"] == pytest.approx(0.8)
     assert figures["cell_input_ff"] == pytest.approx(40, rel=0.01)
+    assert figures["cell_out_cm_v"] == pytest.approx(1.57)
+    assert not any(name.startswith("cell_margin") for name in figures)
 
 
 def test_cell_post_offset_keeps_its_sign(tmp_path):
@@ -232,12 +237,38 @@ def test_cell_post_offset_keeps_its_sign(tmp_path):
     assert figures["cell_offset_mv"] == pytest.approx(-3.3 / 10 ** (10 / 20), rel=0.01)
 
 
-def test_cell_post_fails_on_a_missing_device(tmp_path):
+def test_cell_post_fails_without_levels(tmp_path):
     write_cell_run(tmp_path)
-    text = (tmp_path / "cell_op.txt").read_text().replace("own.xtf 0.8 0.15\n", "")
-    (tmp_path / "cell_op.txt").write_text(text)
+    (tmp_path / "cell_levels.txt").unlink()
     code, _ = run_post("cell", tmp_path)
     assert code != 0
+
+
+@pytest.mark.parametrize("worst", ["low", "own"])
+def test_cell_op_post_on_known_run(tmp_path, worst):
+    write_cell_op_run(tmp_path, worst)
+    code, figures = run_post("cell", tmp_path, "op")
+    assert code == 0
+    other = "own" if worst == "low" else "low"
+    assert figures[f"cell_margin_{worst}_cm_v"] == pytest.approx(0.18)
+    assert figures[f"cell_margin_{other}_cm_v"] == pytest.approx(0.65)
+    assert figures["cell_margin_v"] == pytest.approx(0.18)
+    assert figures["cell_tail_ma"] == pytest.approx(0.8)
+
+
+def test_cell_op_post_fails_on_a_missing_device(tmp_path):
+    write_cell_op_run(tmp_path)
+    text = (tmp_path / "cell_op.txt").read_text().replace("own.xtf 0.8 0.15\n", "")
+    (tmp_path / "cell_op.txt").write_text(text)
+    code, _ = run_post("cell", tmp_path, "op")
+    assert code != 0
+
+
+def test_cell_post_refuses_an_unknown_argument(tmp_path):
+    write_cell_run(tmp_path)
+    code, figures = run_post("cell", tmp_path, "ops")
+    assert code != 0
+    assert figures == {}
 
 
 @pytest.mark.parametrize("module", ["cell", "limiter"])
