@@ -9,7 +9,8 @@ NGSPICE_SCRIPTS ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts
 RTL_BUILD := build/rtl
 PACKAGES := build/python-packages.stamp
 
-.PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages
+.PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages \
+	layout layout-png
 
 # the test command of the README: unit tests, then the whole sign-off run
 test: pytest rtl-test rtl-synth cosim signoff pending
@@ -24,12 +25,16 @@ $(PACKAGES): requirements.txt
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PACKAGES)
+# every configuration: the drawn cells first, then the receiver, which simulates them extracted
+signoff: $(PACKAGES) layout
 	mkdir -p build
-	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.log; \
-	status=$${PIPESTATUS[0]}; \
-	last=$$(tail -n 1 build/signoff.log); \
-	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	status=0; \
+	for config in signoff/gain_cell.toml $(SIGNOFF_CONFIG); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config 2>&1 | tee $$log; \
+	  [ $${PIPESTATUS[0]} = 0 ] || status=1; \
+	  case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
 	exit $$status
 
 pending:
@@ -58,6 +63,14 @@ operating-points:
 	cp -r $(RUNS).op/spec/op/ss_hot_temp_0.0 build/op/ss_cold
 	$(PYTHON) doc/operating_points.py rst "Typical (tt, 1.8 V, 27 C)" build/op/tt \
 	  "Slow-cold crossing (ss, 1.71 V, 0 C)" build/op/ss_cold
+
+# GDS of the drawn cells (gain cell and tail bias) in build/gds/
+layout: $(PACKAGES)
+	$(PYTHON) layout/gain_cell.py build/gds
+
+# plot of the drawn gain cell for the design notes
+layout-png: layout
+	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/gain_cell.gds -rd png=doc/gain_cell_layout.png
 
 # committed files written by the project's own generators
 generated:

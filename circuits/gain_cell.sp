@@ -10,37 +10,32 @@
 *
 * R1 C1 and R2 C2 both come out near 70 ps at tt, so Butterworth damping needs Gm2 Gmf R1 R2 near 1.
 * With ro at tt, Gm1 R1 = 3.1, Gm2 R2 = 2.1 and Gmf R1 = 0.45, so Gm2 Gmf R1 R2 = 0.92 and zeta = 0.72.
+*
+* The cell is drawn (layout/gain_cell.py), so its wiring capacitance comes from extraction. Fingers and
+* junction areas are the drawing's: each drain strip feeds two fingers of one device, each pair is
+* common-centroid (ABBA), and every tail finger is one 3/0.5 um unit.
 
 .subckt gain_cell INP INN OUTP OUTN VTAIL VDD VSS
 
 * Gm1, input pair
-xm1p n1m INP tail1 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ 160 uA, gm/ID 15.5; 24 x 0.25 so the whole cell has about 3 mV of offset (1 sigma)
-xm1n n1p INN tail1 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xt1 tail1 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=16 ad=13.92 as=13.92 pd=105.3 ps=105.3   $ 16 units, 320 uA
+xm1p n1m INP tail1 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=8 ad=3.48 as=3.48 pd=26.32 ps=26.32   $ 160 uA, gm/ID 15.5; 24 x 0.25 so the whole cell has about 3 mV of offset (1 sigma)
+xm1n n1p INN tail1 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=8 ad=3.48 as=3.48 pd=26.32 ps=26.32
+xt1 tail1 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=16 ad=6.96 as=6.96 pd=52.64 ps=52.64   $ 16 units, 320 uA
 
 * Gm2
-xm2p OUTN n1p tail2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 180 uA, gm/ID 9; its offset enters divided by Gm1 R1
-xm2n OUTP n1m tail2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xt2 tail2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=18 ad=15.66 as=15.66 pd=118.4 ps=118.4   $ 18 units, 360 uA
+xm2p OUTN n1p tail2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ 180 uA, gm/ID 9; its offset enters divided by Gm1 R1
+xm2n OUTP n1m tail2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xt2 tail2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=18 ad=7.83 as=7.83 pd=59.22 ps=59.22   $ 18 units, 360 uA
 
 * Gmf, node 2 back into node 1
-xmfp n1p OUTP tailf VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58   $ 60 uA, gm/ID 6; long for match, wide linear range so damping holds at large swing
-xmfn n1m OUTN tailf VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xtf tailf VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=6 ad=5.22 as=5.22 pd=39.48 ps=39.48   $ 6 units, 120 uA
+xmfp n1p OUTP tailf VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=4 ad=0.3625 as=0.3625 pd=3.66 ps=3.66   $ 60 uA, gm/ID 6; long for match, wide linear range so damping holds at large swing
+xmfn n1m OUTN tailf VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=4 ad=0.3625 as=0.3625 pd=3.66 ps=3.66
+xtf tailf VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=6 ad=2.61 as=2.61 pd=19.74 ps=19.74   $ 6 units, 120 uA
 
 * Loads
 xr1p VDD n1p VSS sky130_fd_pr__res_high_po w=2.85 l=10.5   $ R1 1.34 kOhm, wide for 0.5% match
 xr1n VDD n1m VSS sky130_fd_pr__res_high_po w=2.85 l=10.5
 xr2p VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=4.45   $ R2 1.31 kOhm, 0.47 V swing at 360 uA
 xr2n VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=4.45
-
-* Wire load
-cw1p n1p VSS 4f
-cw1n n1m VSS 4f
-cw2p OUTP VSS 5f
-cw2n OUTN VSS 5f
-cwt1 tail1 VSS 2f
-cwt2 tail2 VSS 2f
-cwtf tailf VSS 1f
 
 .ends gain_cell

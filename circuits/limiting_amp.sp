@@ -13,5 +13,6 @@ cw1p stage1p VSS 3f
 cw1n stage1n VSS 3f
 cw2p stage2p VSS 3f
 cw2n stage2n VSS 3f
+cwvt vtail VSS 20f   $ tail gate line along the three cells
 
 .ends limiting_amp

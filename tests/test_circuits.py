@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,8 @@ KIT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_
        "sky130_fd_pr__cap_mim_m3_1"}
 MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 PARENTS = {"limiting_amp", "receiver"}
+# blocks drawn in layout/, whose wiring capacitance comes from extraction
+DRAWN = {"gain_cell", "la_bias"}
 FILES = sorted((ROOT / "circuits").glob("*.sp"))
 
 
@@ -57,7 +60,29 @@ def test_elements(path):
             assert {"ad", "as", "pd", "ps"} <= parameters, f"{path.name}: junction areas missing: {line}"
 
 
-@pytest.mark.parametrize("path", FILES, ids=[path.stem for path in FILES])
+SCHEMATIC_ONLY = [path for path in FILES if path.stem not in DRAWN]
+
+
+def wire_loads(path):
+    return [line for line in statements(path) if line.lower().startswith("cw")]
+
+
+@pytest.mark.parametrize("path", SCHEMATIC_ONLY, ids=[path.stem for path in SCHEMATIC_ONLY])
 def test_wire_loads(path):
-    loads = [line for line in statements(path) if line.lower().startswith("cw")]
-    assert loads, f"{path.name} has no wire-load capacitor"
+    assert wire_loads(path), f"{path.name} has no wire-load capacitor"
+
+
+@pytest.mark.parametrize("cell", sorted(DRAWN))
+def test_drawn_cells_have_no_wire_loads(cell):
+    path = ROOT / "circuits" / f"{cell}.sp"
+    assert path.exists()
+    assert not wire_loads(path), f"{path.name} is drawn, so extraction gives its wiring; drop its estimates"
+
+
+def test_drawn_cells_are_simulated_extracted():
+    receiver = tomllib.loads((ROOT / "signoff" / "receiver.toml").read_text())
+    drawn = tomllib.loads((ROOT / "signoff" / "gain_cell.toml").read_text())
+    assert set(drawn["library"]["cells"]) == DRAWN
+    layouts = {entry["name"]: entry.get("layout", "") for entry in receiver.get("cell", [])}
+    for cell in DRAWN:
+        assert layouts.get(cell), f"{cell} has no layout key in signoff/receiver.toml"
