@@ -20,10 +20,11 @@ DAC, a StrongARM latch and a search controller in SystemVerilog.
 ## Results
 
 Every figure below comes from one whole run, `signoff run signoff/receiver.toml` as `.ci/run` starts it, on the
-schematic: every block is transistors with estimated wire loads, and no block is drawn yet. The specification asks transimpedance and
-bandwidth with the limiter extracted; until the gain cells are laid out those two come from the schematic too.
-Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 100 C, high res and cap) and ff_cold (1.89 V, 0 C, low res and cap).
-Each value is the worst over the corners the row names.
+schematic: every block is transistors with estimated wire loads. That run was made before the gain cell and its
+tail bias were drawn. Every bench now simulates those two cells extracted, as the specification asks for
+transimpedance and bandwidth; the extracted figures, single-bench runs outside CI, are in the design notes
+(Layout of the gain cell and its bias). Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 100 C, high res and cap)
+and ff_cold (1.89 V, 0 C, low res and cap). Each value is the worst over the corners the row names.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
@@ -61,10 +62,10 @@ The project's own rows, from its design review, are in the same run:
 The eye above is the tt run of the bench eye in the same sign-off run (schematic): two PRBS7 periods at
 1 Gb/s and 20 uApp, folded after the latency found by correlation.
 
-The run ends SIGNOFF OPEN: what is not built yet (the model, the controller's own bench and flow, the gain cell's
-layout and its analog configuration) stands in `signoff/pending`, which the test command prints. The design and its failures are in
-`doc/design_notes.rst`, the review findings in `doc/design_review.rst`, and the operating point of every
-transistor in `doc/operating_points.rst`.
+The run ends SIGNOFF OPEN: what is not built yet (the model, the controller's own bench and flow) stands in
+`signoff/pending`, which the test command prints. The design and its failures are in `doc/design_notes.rst`, the
+review findings in `doc/design_review.rst`, and the operating point of every transistor in
+`doc/operating_points.rst`.
 
 ## Use
 
@@ -76,12 +77,15 @@ Simulate the whole receiver at typical and write its eye plot to `build/eye_tt.p
 
     make cosim eye
 
-Pass the tests (unit tests, the short RTL run, then the whole sign-off run and the open items):
+Pass the tests (unit tests, the short RTL run, then the whole sign-off runs of the drawn cells and of the
+receiver, and the open items):
 
     make test
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands on the pending list; `make test` fails on SIGNOFF FAIL or ERROR.
 
-Other targets: `make sizing` writes the gm/ID tables into `build/sizing/`, `make operating-points` rewrites
-`doc/operating_points.rst`, `make generated` rewrites the generated decks and the PRBS7 source.
+Other targets: `make layout` draws the gain cell and its tail bias into `build/gds/` (also part of `make test`),
+`make layout-png` renders `doc/gain_cell_layout.png` from it, `make sizing` writes the gm/ID tables into
+`build/sizing/`, `make operating-points` rewrites `doc/operating_points.rst`, `make generated` rewrites the
+generated decks and the PRBS7 source.
