@@ -286,7 +286,7 @@ def gain_cell():
         rows[name] = (row, sides, source)
         x = row.x1 + gap
 
-    # pad tap along the pairs, tied to the side spines
+    # p+ tap along the pairs, tied to the side spines
     d.tap(0.1, y0 - 1.035, width - 0.1, y0 - 0.625)
 
     # sources onto a met1 bar under each pair, and the bar down to its tail bus between two tail drains
@@ -309,7 +309,7 @@ def gain_cell():
 
     for name, (row, sides, source) in rows.items():
         for letter in "AB":
-            drain, gate = sides[letter]
+            drain = sides[letter][0]
             for x in row.xs(drain):
                 rise(x, row.y1, drain)
         left = row.strip_x(0) - 0.55
