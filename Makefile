@@ -8,6 +8,8 @@ PYTHON ?= python3
 NGSPICE_SCRIPTS ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts
 RTL_BUILD := build/rtl
 PACKAGES := build/python-packages.stamp
+# every configuration in signoff/, in name order: the drawn cells (gain_cell) before the receiver
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages \
 	layout layout-png
@@ -29,7 +31,7 @@ pytest: $(PACKAGES)
 signoff: $(PACKAGES) layout
 	mkdir -p build
 	status=0; \
-	for config in signoff/gain_cell.toml $(SIGNOFF_CONFIG); do \
+	for config in $(CONFIGS); do \
 	  log=build/signoff-$$(basename $$config .toml).log; \
 	  signoff run $$config 2>&1 | tee $$log; \
 	  [ $${PIPESTATUS[0]} = 0 ] || status=1; \
