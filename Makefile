@@ -12,7 +12,7 @@ PACKAGES := build/python-packages.stamp
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages \
-	layout layout-png
+	layout layout-png crossings
 
 # the test command of the README: unit tests, then the whole sign-off run
 test: pytest rtl-test rtl-synth cosim signoff pending
@@ -73,6 +73,13 @@ layout: $(PACKAGES)
 # plot of the drawn gain cell for the design notes
 layout-png: layout
 	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/gain_cell.gds -rd png=doc/gain_cell_layout.png
+
+# each block's shortest bench, and the receiver's rows, once at the crossings of benches/crossings.toml
+CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
+crossings: layout cosim
+	signoff sim benches/crossings.toml cell latch dac op loop_range stability ac test_mode eye \
+	  --corner $(CROSSINGS) --samples 0
+	signoff sim benches/crossings.toml limiter cell_op --corner $(CROSSINGS) --schematic
 
 # committed files written by the project's own generators
 generated:
