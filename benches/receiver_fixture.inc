@@ -15,7 +15,8 @@ rbias ibias 0 10meg
 
 * digital inputs
 vlow low 0 0
-rten low ten 50
+vten ten_source 0 0
+rten ten_source ten 50
 rtck low tck 50
 rd5 low d5 50
 rd4 low d4 50

@@ -401,3 +401,77 @@ def worst_residual_ua(current, vdiff, freq, z, clip=CLIP_LIMIT):
     residuals = [residual_over(value, transimpedance, clip) for value in vdiff]
     worst = int(np.argmax(np.abs(residuals)))
     return abs(residuals[worst]), float(current[worst])
+
+
+# Below this share of the linear transimpedance the mean output has not followed the step at all.
+MIN_DATA_GAIN_RATIO = 1e-3
+
+
+def data_transimpedance(time, vdiff, step_time, period, step_a, freq, z):
+    under_data, _, ratio = data_gain_ratio(time, vdiff, step_time, period, step_a, freq, z)
+    if not ratio > MIN_DATA_GAIN_RATIO:
+        raise MeasureError(f"the mean output moved by {under_data * step_a * 1e3:.4g} mV for {step_a * 1e6:.3g} uA "
+                           f"more input under data, so the gain under data is not positive")
+    return under_data
+
+
+def offset_under_data_ua(vdiff, time, data, step_time, period, step_a, freq, z, clip=CLIP_LIMIT):
+    under_data = data_transimpedance(time, data, step_time, period, step_a, freq, z)
+    return residual_over(vdiff, under_data, clip), under_data
+
+
+# Acquisition
+
+PATTERN_BITS = 127
+SETTLED_PERIODS = 3
+
+
+def acquisition_times(time, vdiff, start, tolerance, unit=UNIT_INTERVAL):
+    check_arrays(time, vdiff)
+    if time[0] != 0:
+        raise MeasureError(f"the run starts at {time[0]:.3e} s, not at 0, so the pattern is not aligned")
+    if not (math.isfinite(start) and math.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError("the start time or the offset tolerance is not a positive finite number")
+    period = PATTERN_BITS * unit
+    periods = int(math.floor(time[-1] / period + 1e-9))
+    if periods * period - start < (SETTLED_PERIODS + 1) * period:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.4g} us, too short to show the loop settled after "
+                           f"{start * 1e6:.4g} us")
+
+    # Latency and eye centre from the last periods, where the loop has settled. They start on a
+    # whole period, so the pattern there is aligned as at time zero.
+    tail_start = (periods - SETTLED_PERIODS) * period
+    inside = time > tail_start
+    tail_time = np.concatenate(([0.0], time[inside] - tail_start))
+    tail_vdiff = np.concatenate(([np.interp(tail_start, time, vdiff)], vdiff[inside]))
+    found = eye_figures(tail_time, tail_vdiff, unit=unit)
+    if found["bits_correct"] != DECIDED_BITS:
+        raise MeasureError(f"only {found['bits_correct']} of {DECIDED_BITS} bits are right at the end of the run, "
+                           f"so the bits never settle")
+
+    count = int(math.floor((time[-1] - found["latency"]) / unit - found["centre_phase"])) + 1
+    centres = found["latency"] + (np.arange(count) + found["centre_phase"]) * unit
+    samples = np.interp(centres, time, vdiff)
+    expected = np.array(prbs7(count)) == 1
+    wrong = np.nonzero(np.where(expected, samples <= 0, samples >= 0))[0]
+    bits_time = max(0.0, centres[wrong[-1] + 1] - start) if wrong.size else 0.0
+
+    # mean output over each whole pattern period; settled from the end of the first period after
+    # which every mean stays within the tolerance of the last
+    first = found["latency"]
+    windows = int(math.floor((time[-1] - first) / period + 1e-9))
+    means = np.array([period_mean(time, vdiff, first + index * period, period) for index in range(windows)])
+    final = means[-1]
+    if np.any(np.abs(means[-SETTLED_PERIODS:] - final) > tolerance):
+        raise MeasureError(f"the mean output still moves by more than {tolerance * 1e3:.3g} mV over the last "
+                           f"{SETTLED_PERIODS} pattern periods, so the run ends before the offset settles")
+    outside = np.nonzero(np.abs(means - final) > tolerance)[0]
+    offset_time = max(0.0, first + (outside[-1] + 2) * period - start) if outside.size else 0.0
+    # The last mean stands for the final value only if the record runs on for at least half the
+    # settling time after the offset settled; a slow exponential is then well inside the tolerance.
+    remaining = first + windows * period - start - offset_time
+    if remaining < offset_time / 2:
+        raise MeasureError(f"the offset settles {offset_time * 1e6:.4g} us after the start and the run ends "
+                           f"{remaining * 1e6:.4g} us later, so the run ends before the offset settles for certain")
+    return {"bits_s": bits_time, "offset_s": offset_time, "final_mean": float(final), "wrong_bits": int(wrong.size),
+            "latency": found["latency"]}

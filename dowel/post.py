@@ -9,6 +9,13 @@ from dowel.wrdata import DataError, read_lines, read_number, read_table
 
 PROBE_VECTORS = ("vloop1", "iloop1", "vloop2", "iloop2")
 
+# held-loop run of the benches under data: 1 uA more from the second pattern period
+DATA_STEP_TIME = 128e-9
+DATA_PERIOD = 127e-9
+DATA_STEP_A = 1e-6
+# an acquisition has settled when the mean output is within this much input of its final value
+SETTLED_OFFSET_A = 0.1e-6
+
 
 def read_loop(folder, name):
     table = read_table(folder / name, "frequency")
@@ -87,10 +94,39 @@ def post_open_loop(folder):
 def post_loop_under_data(folder):
     data = read_table(folder / "data.dat", "time")
     ac = read_table(folder / "ac.dat", "frequency")
-    under_data, linear, ratio = measure.data_gain_ratio(data.scale, data.real("vdiff"), 128e-9, 127e-9, 1e-6,
-                                                        ac.scale, ac.complex("z"))
+    under_data, linear, ratio = measure.data_gain_ratio(data.scale, data.real("vdiff"), DATA_STEP_TIME, DATA_PERIOD,
+                                                        DATA_STEP_A, ac.scale, ac.complex("z"))
     return [("data_transimpedance_kohm", under_data / 1e3), ("linear_transimpedance_kohm", linear / 1e3),
             ("data_gain_ratio", ratio)], []
+
+
+def read_data_gain(folder, name):
+    data = read_table(folder / name, "time")
+    ac = read_table(folder / "ac.dat", "frequency")
+    return data, ac
+
+
+def post_offset_under_data(folder):
+    vdiff = read_number(folder / "offset.txt")
+    data, ac = read_data_gain(folder, "data.dat")
+    residual, under_data = measure.offset_under_data_ua(vdiff, data.scale, data.real("vdiff"), DATA_STEP_TIME,
+                                                        DATA_PERIOD, DATA_STEP_A, ac.scale, ac.complex("z"))
+    return [("residual_ua", residual), ("output_offset_mv", vdiff * 1e3),
+            ("data_transimpedance_kohm", under_data / 1e3)], []
+
+
+def post_acquisition(folder):
+    vdiff = read_number(folder / "offset.txt")
+    start = read_number(folder / "start.txt")
+    data, ac = read_data_gain(folder, "gain.dat")
+    under_data = measure.data_transimpedance(data.scale, data.real("vdiff"), DATA_STEP_TIME, DATA_PERIOD,
+                                             DATA_STEP_A, ac.scale, ac.complex("z"))
+    run = read_table(folder / "acquire.dat", "time")
+    found = measure.acquisition_times(run.scale, run.real("vdiff"), start, SETTLED_OFFSET_A * under_data)
+    notes = [f"{found['wrong_bits']} wrong bits in all, latency {found['latency'] * 1e9:.3f} ns"]
+    return [("bits_us", found["bits_s"] * 1e6), ("offset_us", found["offset_s"] * 1e6),
+            ("settled_mean_mv", found["final_mean"] * 1e3), ("dc_offset_mv", vdiff * 1e3),
+            ("data_transimpedance_kohm", under_data / 1e3)], notes
 
 
 def post_loop_range(folder):
@@ -116,8 +152,8 @@ def read_bits(path):
 
 BENCHES = {"eye": post_eye, "ac": post_ac, "noise": post_noise, "stability": post_stability,
            "offset": post_offset, "test_mode": post_test_mode, "open_loop": post_open_loop,
-           "loop_under_data": post_loop_under_data,
-           "loop_range": post_loop_range}
+           "loop_under_data": post_loop_under_data, "offset_under_data": post_offset_under_data,
+           "acquisition": post_acquisition, "loop_range": post_loop_range}
 
 
 def format_figure(name, value):
