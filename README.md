@@ -13,7 +13,7 @@ DAC, a StrongARM latch and a search controller in SystemVerilog.
    |       +-----+   +----+   | cell 1 |   | cell 2 |   | cell 3 |   +--------+  +-- StrongARM -- COMP
    |  +----|dummy|---| LS |---|        |   |        |   |        |               |      ^ TCK
    |  |    +-----+   +----+   +--------+   +--------+   +--------+               |
-   +--+---<-- sinks <-- integrating error amplifier <-- divider and low-pass <-----+
+   +--+---<-- sinks <-- integrating error amplifier <-- low-pass <-----------------+
    +--+---<-- 6-bit DAC <-- D[5:0] <-- offset_search (SV) <-- COMP, TCK, TEST_EN, RST_N --> SDO, DONE
 ```
 
