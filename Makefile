@@ -44,7 +44,7 @@ pending:
 	@cat signoff/pending
 
 # whole receiver at typical: PRBS7 eye, and its plot in build/eye_tt.png
-eye: $(PACKAGES)
+eye: $(PACKAGES) layout
 	$(SIM) eye --corner tt
 	$(PYTHON) -m dowel.eyeplot $(RUNS).eye/spec/eye/tt build/eye_tt.png
 
