@@ -102,19 +102,18 @@ def post_open_loop(folder):
     return [("open_loop_offset_ua", offset), ("level_shift_mismatch_mv", shift)], []
 
 
-def post_loop_under_data(folder):
-    data = read_table(folder / "data.dat", "time")
-    ac = read_table(folder / "ac.dat", "frequency")
-    under_data, linear, ratio = measure.data_gain_ratio(data.scale, data.real("vdiff"), DATA_STEP_TIME, DATA_PERIOD,
-                                                        DATA_STEP_A, ac.scale, ac.complex("z"))
-    return [("data_transimpedance_kohm", under_data / 1e3), ("linear_transimpedance_kohm", linear / 1e3),
-            ("data_gain_ratio", ratio)], []
-
-
 def read_data_gain(folder, name):
     data = read_table(folder / name, "time")
     ac = read_table(folder / "ac.dat", "frequency")
     return data, ac
+
+
+def post_loop_under_data(folder):
+    data, ac = read_data_gain(folder, "data.dat")
+    under_data, linear, ratio = measure.data_gain_ratio(data.scale, data.real("vdiff"), DATA_STEP_TIME, DATA_PERIOD,
+                                                        DATA_STEP_A, ac.scale, ac.complex("z"))
+    return [("data_transimpedance_kohm", under_data / 1e3), ("linear_transimpedance_kohm", linear / 1e3),
+            ("data_gain_ratio", ratio)], []
 
 
 def post_offset_under_data(folder):
