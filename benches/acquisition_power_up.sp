@@ -38,7 +38,7 @@ alter c.xdut.xloop.xcint.c1 capacitance=$integrator
 alter istep pwl = [ 0 0 1 0 ]
 alter vdd pwl = [ 0 0 1u $supply ]
 echo 0 > start.txt
-tran 10p 40u 0 50p
+tran 10p 25u 0 50p
 let vdiff = v(outp) - v(outn)
 wrdata acquire.dat vdiff
 .endc
