@@ -19,29 +19,29 @@ DAC, a StrongARM latch and a search controller in SystemVerilog.
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/receiver.toml` as `.ci/run` starts it, on the
-schematic: every block is transistors with estimated wire loads. That run was made before the gain cell and its
-tail bias were drawn. Every bench now simulates those two cells extracted, as the specification asks for
-transimpedance and bandwidth; the extracted figures, single-bench runs outside CI, are in the design notes
-(Layout of the gain cell and its bias). Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 100 C, high res and cap)
-and ff_cold (1.89 V, 0 C, low res and cap). Each value is the worst over the corners the row names.
+Every figure below comes from one whole run, `signoff run signoff/receiver.toml` as `.ci/run` starts it, made
+on a clean clone of commit 4d2848a on 2026-12-23 (19 minutes for the whole CI script on 8 cores). In every bench
+of that run the gain cell and its tail bias are extracted from their drawn layout (capacitance only), and every
+other block is transistors with estimated wire loads. "Extracted" below means that limiter. Corners are tt
+(1.8 V, 27 C), ss_hot (1.71 V, 100 C, high res and cap) and ff_cold (1.89 V, 0 C, low res and cap). Each value
+is the worst over the corners the row names.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
-| function_typical (bits correct) | 254 | 254 | tt | schematic, bench eye |
-| function (bits correct) | 254 | 254 | every corner | schematic, bench eye |
-| transimpedance | at least 80 dBOhm | 95.7 dBOhm | ff_cold | schematic, bench ac |
-| bandwidth | at least 700 MHz | 1256 MHz | ss_hot | schematic, bench ac |
-| lf_cutoff | at most 1 MHz | 0.40 MHz | tt | schematic, bench ac |
-| noise | at most 0.7 uA rms | 0.30 uA rms | ss_hot | schematic, bench noise (.noise) |
-| offset (30 seeds, 3 sigma) | within 2 uA | -0.25 to +0.64 uA | tt | schematic, bench offset |
-| power | at most 30 mW | 13.0 mW | tt | schematic, bench eye |
-| test_code | at most 1.5 uA | 0.25 uA | tt | schematic with the RTL, bench test_mode |
-| test_code_mismatch (5 seeds) | at most 1.5 uA | 0.24 uA | tt | schematic with the RTL, bench test_mode |
-| tia_stability | at least 45 deg | 68.5 deg | ss_hot | schematic, bench stability |
-| gain_cell_stability | at most 1 dB | 0 dB | every corner | schematic, bench stability |
-| offset_loop_stability | at least 45 deg | 81.7 deg | ss_hot | schematic, bench stability |
-| jitter (stretch) | at most 0.1 UI | 0.018 UI | ff_cold | schematic, bench eye |
+| function_typical (bits correct) | 254 | 254 | tt | extracted, bench eye |
+| function (bits correct) | 254 | 254 | every corner | extracted, bench eye |
+| transimpedance | at least 80 dBOhm | 95.1 dBOhm | ff_cold | extracted, bench ac |
+| bandwidth | at least 700 MHz | 1155 MHz | ss_hot | extracted, bench ac |
+| lf_cutoff | at most 1 MHz | 0.37 MHz | tt | extracted, bench ac |
+| noise | at most 0.7 uA rms | 0.30 uA rms | tt | extracted, bench noise (.noise) |
+| offset (30 seeds, 3 sigma) | within 2 uA | -0.06 to +0.07 uA | tt | extracted, bench offset |
+| power | at most 30 mW | 13.1 mW | tt | extracted, bench eye |
+| test_code | at most 1.5 uA | 0.25 uA | tt | extracted with the RTL, bench test_mode |
+| test_code_mismatch (5 seeds) | at most 1.5 uA | 0.23 uA | tt | extracted with the RTL, bench test_mode |
+| tia_stability | at least 45 deg | 68.4 deg | ss_hot | extracted, bench stability |
+| gain_cell_stability | at most 1 dB | 0 dB | every corner | extracted, bench stability |
+| offset_loop_stability | at least 45 deg | 74.6 deg | tt | extracted, bench stability |
+| jitter (stretch) | at most 0.1 UI | 0.011 UI | ff_cold | extracted, bench eye |
 | model_agreement | at most 10% | not built | | pending |
 | sensitivity (stretch) | at most 15 uApp | not built | | pending |
 | controller rows (bench, reset, slack, routing) | | not built | | pending |
@@ -51,26 +51,31 @@ The project's own rows, from its design review, are in the same run:
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | latch_decision (wrong decisions at plus and minus 1 mV) | 0 | 0 | every corner | schematic, bench latch |
-| test_code_corners (whole receiver in test mode) | at most 1.5 uA | 0.25 uA | ss_hot, ff_cold | schematic with the RTL, bench test_mode |
-| test_settling (every decision of the search against settled) | at most 0.1 uA | 0.027 uA | ss_hot | schematic with the RTL, bench test_mode |
-| saturation (conducting devices within 50 mV of VDSAT) | 0 | 0 | every corner | schematic, bench op |
-| open_loop_offset (30 seeds, 3 sigma) | within 15.5 uA | -5.0 to +4.7 uA | tt | schematic, bench open_loop |
-| level_shift_match (30 seeds, sigma) | at most 2.8 mV | 2.5 mV | tt | schematic, bench open_loop |
-| loop_range (mean input from -10 to +30 uA) | at most 2 uA | 0.63 uA | ss_hot | schematic, bench loop_range |
+| test_code_corners (whole receiver in test mode) | at most 1.5 uA | 0.25 uA | ss_hot, ff_cold | extracted with the RTL, bench test_mode |
+| test_settling (every decision of the search against settled) | at most 0.1 uA | 0.029 uA | ss_hot | extracted with the RTL, bench test_mode |
+| saturation (conducting devices within 50 mV of VDSAT) | 0 | 0 | every corner | extracted, bench op |
+| open_loop_offset (30 seeds, 3 sigma) | within 15.5 uA | -7.2 to +6.7 uA | tt | extracted, bench open_loop |
+| level_shift_match (30 seeds, sigma) | at most 2.8 mV | 2.5 mV | tt | extracted, bench open_loop |
+| loop_range (mean input from -10 to +30 uA) | at most 2 uA | 0.085 uA | ff_cold | extracted, bench loop_range |
+| offset_under_data (30 seeds, 3 sigma, under PRBS7) | within 2 uA | -0.68 to +0.76 uA | tt | extracted, bench offset_under_data |
 
-The test-mode rows test_code_mismatch, test_code_corners and test_settling come from
-`signoff sim signoff/receiver.toml test_mode --corner tt,ss_hot,ff_cold --samples 5` with TCK at 5 MHz, not yet
-from a whole run. test_code read 0.25 uA there too.
+The drawn cells have their own run, `signoff run signoff/gain_cell.toml`, in the same CI script: DRC in KLayout
+and Magic, LVS, extraction and the row gain_cell_stability on the extracted cell all pass, the planted missing
+contact fails LVS as it must, and the run ends SIGNOFF PASS. The gain cell covers 1209 um^2 and its tail bias
+218 um^2.
 
 ![Eye at tt](doc/eye_tt.png)
 
-The eye above is the tt run of the bench eye in the same sign-off run (schematic): two PRBS7 periods at
-1 Gb/s and 20 uApp, folded after the latency found by correlation.
+The eye above is the tt run of the bench eye in the same sign-off run (extracted): two PRBS7 periods at
+1 Gb/s and 20 uApp, folded after the latency found by correlation. Acquisition after power-up and after
+TEST_EN falls was measured outside CI (design notes, section Acquisition): with data flowing, the offset
+settles within 0.1 uA 6.0 us after power-up and 9.4 us after TEST_EN falls at tt (6.4 and 12.6 us at
+ss_hot), and the bits are right after 1.5 us and 2 ns.
 
-The run ends SIGNOFF OPEN: what is not built yet (the model, the controller's own bench and flow) stands in
-`signoff/pending`, which the test command prints. The design and its failures are in `doc/design_notes.rst`, the
-review findings in `doc/design_review.rst`, and the operating point of every transistor in
-`doc/operating_points.rst`.
+The receiver's run ends SIGNOFF OPEN: what is not built yet (the model, the controller's own bench and flow)
+stands in `signoff/pending`, which the test command prints. The design and its failures are in
+`doc/design_notes.rst`, the review findings in `doc/design_review.rst`, and the operating point of every
+transistor in `doc/operating_points.rst`.
 
 ## Test mode
 
