@@ -12,7 +12,7 @@ PACKAGES := build/python-packages.stamp
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages \
-	layout layout-png crossings
+	layout layout-png crossings gbw-plot
 
 # the test command of the README: unit tests, then the whole sign-off run
 test: pytest rtl-test rtl-synth cosim signoff pending
@@ -74,6 +74,11 @@ layout: $(PACKAGES)
 layout-png: layout
 	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/gain_cell.gds -rd png=doc/gain_cell_layout.png
 
+# the gain cell's response beside the best resistively loaded pair at tt, doc/gain_cell_vs_pair.png
+gbw-plot: $(PACKAGES) layout
+	$(SIM) gbw_advantage --corner tt
+	$(PYTHON) -m benches.gbw_advantage plot $(RUNS).gbw_advantage/spec/gbw_advantage/tt doc/gain_cell_vs_pair.png
+
 # each block's shortest bench, and the receiver's rows, once at the crossings of benches/crossings.toml
 CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
 crossings: layout cosim
@@ -85,6 +90,7 @@ crossings: layout cosim
 generated:
 	$(PYTHON) sizing/gmid.py deck > sizing/gmid.sp
 	$(PYTHON) -m dowel.prbs
+	$(PYTHON) -m benches.gbw_advantage deck > benches/gbw_advantage.sp
 
 # short Icarus run of the offset search
 rtl-test: $(RTL_BUILD)/offset_search_tb.vvp

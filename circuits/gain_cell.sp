@@ -9,7 +9,8 @@
 *   zeta   = (R1 C1 + R2 C2) / (2 sqrt(R1 R2 C1 C2 (1 + Gm2 Gmf R1 R2)))
 *
 * R1 C1 and R2 C2 both come out near 70 ps at tt, so Butterworth damping needs Gm2 Gmf R1 R2 near 1.
-* With ro at tt, Gm1 R1 = 3.1, Gm2 R2 = 2.1 and Gmf R1 = 0.45, so Gm2 Gmf R1 R2 = 0.92 and zeta = 0.72.
+* With ro at tt, Gm1 R1 = 3.1, Gm2 R2 = 2.7 and Gmf R1 = 0.43, so Gm2 Gmf R1 R2 = 1.15 and zeta = 0.68.
+* Gm2 drives the next cell's 56 fF, so Gm2 / C2 sets the gain-bandwidth, and Gm2 is short and wide for it.
 *
 * The cell is drawn (layout/gain_cell.py), so its wiring capacitance comes from extraction. Fingers and
 * junction areas are the drawing's: each drain strip feeds two fingers of one device, each pair is
@@ -23,8 +24,8 @@ xm1n n1p INN tail1 VSS sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=8 ad=3.48 as=3.48 
 xt1 tail1 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=16 ad=6.96 as=6.96 pd=52.64 ps=52.64   $ 16 units, 320 uA
 
 * Gm2
-xm2p OUTN n1p tail2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16   $ 180 uA, gm/ID 9; its offset enters divided by Gm1 R1
-xm2n OUTP n1m tail2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.25 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xm2p OUTN n1p tail2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32   $ 180 uA, gm/ID 13.6; its offset enters divided by Gm1 R1
+xm2n OUTP n1m tail2 VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xt2 tail2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=18 ad=7.83 as=7.83 pd=59.22 ps=59.22   $ 18 units, 360 uA
 
 * Gmf, node 2 back into node 1

@@ -108,6 +108,8 @@ class Row:
 
         # gates, each with a contact head beyond the diffusion on its side
         head_width = max(self.length, 0.33)
+        # At 0.15 um a 0.31 um poly head clears the next finger by the poly spacing; li keeps 0.33 um.
+        poly_head = 0.31 if self.pitch < 0.54 else head_width
         heads = {"top": [], "bottom": []}
         for index, (side, net) in enumerate(self.gates):
             xg = self.x0 + STRIP + index * self.pitch
@@ -115,7 +117,7 @@ class Row:
             y, out = self.edge(side)
             d.box("poly", xg, self.y0 - 0.13 if side == "top" else self.y0 - 0.44,
                   xg + self.length, self.y1 + 0.44 if side == "top" else self.y1 + 0.13)
-            d.box("poly", centre - head_width / 2, y + 0.11 * out, centre + head_width / 2, y + 0.44 * out)
+            d.box("poly", centre - poly_head / 2, y + 0.11 * out, centre + poly_head / 2, y + 0.44 * out)
             d.box("licon", centre - 0.085, y + 0.19 * out, centre + 0.085, y + 0.36 * out)
             d.box("li", centre - head_width / 2, y + 0.19 * out, centre + head_width / 2, y + 0.36 * out)
             heads[side].append(centre)
@@ -126,6 +128,16 @@ class Row:
             else:
                 low, high = self.bars.get((side, net), (centre, centre))
                 self.bars[(side, net)] = (min(low, centre), max(high, centre))
+
+        # At short lengths the heads of neighbouring fingers come closer than the poly spacing, so heads of
+        # one net on one side are joined into a single bar.
+        if self.pitch - poly_head < 0.21:
+            for index in range(1, len(self.gates)):
+                side, net = self.gates[index]
+                if (side, net) == self.gates[index - 1] and not isinstance(net, int):
+                    y, out = self.edge(side)
+                    right = self.x0 + STRIP + index * self.pitch + self.length / 2
+                    d.box("poly", right - self.pitch, y + 0.11 * out, right, y + 0.44 * out)
 
         for side, centres in heads.items():
             if centres:
@@ -264,12 +276,12 @@ def gain_cell():
         for x in tails.xs(net):
             tail_bus.connect(net, x, tails.y1)
 
-    # Pairs side by side: Gm1 24/0.25 as 16 fingers of 3 um, Gm2 8/0.25 as 8 of 2 um, Gmf 2.5/0.5 as 8 of
+    # Pairs side by side: Gm1 24/0.25 as 16 fingers of 3 um, Gm2 16/0.15 as 16 of 2 um, Gmf 2.5/0.5 as 8 of
     # 0.625 um, each common-centroid (drains ABBA) with a shorted dummy at each end.
     y0 = 7.9
     pairs = [
         ("Gm1", 3.0, 0.25, "tail1", {"A": ("n1m", "INP"), "B": ("n1p", "INN")}, "ABBAABBA"),
-        ("Gm2", 2.0, 0.25, "tail2", {"A": ("OUTN", "n1p"), "B": ("OUTP", "n1m")}, "ABBA"),
+        ("Gm2", 2.0, 0.15, "tail2", {"A": ("OUTN", "n1p"), "B": ("OUTP", "n1m")}, "BAABABBA"),
         ("Gmf", 0.625, 0.5, "tailf", {"A": ("n1p", "OUTP"), "B": ("n1m", "OUTN")}, "ABBA"),
     ]
     gap = 1.6
