@@ -20,7 +20,8 @@ FINGER = 2.0
 RESISTOR_WIDTH = 1.41
 # the cell's tails: 16 + 18 + 6 units of 3/0.5 um
 TAIL_UNITS = 40
-# wire load of a pair's output, as extraction gives the cell's own output net (OUTP 7.9 fF)
+# Wire load of a pair's output. Extraction gives the cell's own output net 10.4 fF (7.9 fF with the first,
+# narrower Gm2), so 8 fF leans toward the pair.
 WIRE_LOAD = "8f"
 
 

@@ -3,7 +3,7 @@ Design review
 
 The plan of the receiver was reviewed before design work, by reviewers who had only the specification and the
 plan, and the plan was fixed as below. A second reading of the plan later added R1 and R2, and a review of the
-first landing R3 to R8. Each finding names
+first landing R3 to R8, and the comparison of the gain cell with a plain pair R9. Each finding names
 the run or test that covers it now. A row of the sign-off table (``signoff/receiver.toml``) is named by its
 name; "every corner" means tt, ss_hot and ff_cold.
 
@@ -173,3 +173,14 @@ name; "every corner" means tt, ss_hot and ff_cold.
        that file, before the eye plot, the unit tests and the sign-off run. The CI script installs the system
        packages and calls ``make test``, which installs the Python packages itself.
      - .ci/run on a clean clone with an empty HOME.
+   * - R9
+     - The specification says that each active-feedback cell reaches more gain-bandwidth than a
+       resistively loaded pair, and no run compared them. With Gm2 at 8/0.25 um (gm/ID 9.4) the extracted
+       cell reached 8.2 GHz against 9.6 GHz for the best pair on the same tail current, output level and
+       load (ratio 0.86 at tt).
+     - serious
+     - Gm2 is 16/0.15 um at gm/ID 13.6, which lifts Gm2 / C2, the term that limited the cell. The cell
+       gain rose by 1.4 dB and its bandwidth by 13% (design notes, section Gain-bandwidth against a
+       resistively loaded pair).
+     - Row gbw_advantage (every corner, extracted; 1.11, 1.10 and 1.05 at tt, ss_hot and ff_cold);
+       tests/test_gbw_advantage.py.
