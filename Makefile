@@ -12,7 +12,7 @@ PACKAGES := build/python-packages.stamp
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages \
-	layout layout-png crossings
+	layout layout-png crossings controller-bench controller-flow
 
 # the test command of the README: unit tests, then the whole sign-off run
 test: pytest rtl-test rtl-synth cosim signoff pending
@@ -86,13 +86,15 @@ generated:
 	$(PYTHON) sizing/gmid.py deck > sizing/gmid.sp
 	$(PYTHON) -m dowel.prbs
 
-# short Icarus run of the offset search
-rtl-test: $(RTL_BUILD)/offset_search_tb.vvp
-	vvp -n $<
+# the controller's self-checking bench and reset test in Icarus (also the command bench controller)
+rtl-test: controller-bench
 
-$(RTL_BUILD)/offset_search_tb.vvp: rtl/offset_search.sv rtl/offset_search_tb.sv
-	mkdir -p $(RTL_BUILD)
-	iverilog -g2012 -Wall -o $@ $^
+controller-bench:
+	$(PYTHON) -m dowel.controller --dir $(RTL_BUILD) --check
+
+# the controller through OpenROAD-flow-scripts, in build/flow (also the command bench controller_flow)
+controller-flow:
+	flow/run.sh build/flow
 
 rtl-synth: rtl/offset_search.sv
 	mkdir -p $(RTL_BUILD)

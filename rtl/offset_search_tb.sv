@@ -1,23 +1,31 @@
-// Short Icarus run of offset_search against a comparator on a fixed offset.
+// Self-checking bench of offset_search against a reference model of the search, TCK at 5 MHz
 
 `timescale 1ns / 1ps
 
 module offset_search_tb;
 
-  localparam real PERIOD = 20.0;
-  localparam real LSB_UA = 0.5;
+  localparam int LSB_NA = 500;
+  localparam int LAST_EDGE = 13;
+  localparam int HOLD_PERIODS = 3;
+  localparam int MAX_PERIODS = 40;
+  localparam int MAX_MESSAGES = 20;
+  localparam int RANDOM_SEARCHES = 400;
+  localparam int NEVER = -1;
 
   logic tck = 1'b0;
-  logic rst_n;
+  logic rst_n = 1'b1;
   logic test_en = 1'b0;
   logic comp = 1'b0;
   logic [5:0] dac;
   logic sdo;
   logic done;
 
-  real offset_ua = 0.0;
+  int seed = 1;
   int errors = 0;
   int cases = 0;
+  int offset_na = 0;
+  bit garbage_on_comp = 1'b0;
+  string scenario = "";
 
   offset_search dut (
       .tck(tck),
@@ -29,125 +37,287 @@ module offset_search_tb;
       .done(done)
   );
 
-  // analog side: the latch decides while TCK is low
-  always @(negedge tck) begin
-    #2;
-    comp <= (offset_ua + LSB_UA * ($itor(dac) - 32.0)) > 0.0;
-  end
+  // latch: COMP high when the trial code overshoots the offset
+  function automatic logic overshoots(int offset, logic [5:0] code);
+    return offset + LSB_NA * (int'(code) - 32) > 0;
+  endfunction
 
-  // largest code whose trial leaves the latch low, by a plain scan
-  function automatic int expected_code(real offset);
+  always @(negedge tck) comp <= #2 overshoots(offset_na, dac);
+
+  // Garbage on COMP while TCK is high, and a short pulse while it is low that returns to the decision
+  // before the rising edge. Neither may reach the search.
+  always @(posedge tck)
+    if (garbage_on_comp) begin
+      #1 comp = random_range(0, 1);
+      #50 comp = random_range(0, 1);
+    end
+
+  always @(negedge tck)
+    if (garbage_on_comp) begin : pulse
+      logic decision;
+      #30 decision = comp;
+      comp = !decision;
+      #5 comp = decision;
+    end
+
+  // Reference model. It steps the trial code by halving weights rather than by setting bits, so that it
+  // shares no structure with the RTL.
+  int model_code;
+  int model_weight;
+  int model_edges;
+  logic model_sdo;
+  logic model_done;
+
+  always @(posedge tck or negedge rst_n)
+    if (!rst_n) begin
+      model_code = 0;
+      model_weight = 0;
+      model_edges = 0;
+      model_sdo = 1'b0;
+      model_done = 1'b0;
+    end else if (test_en === 1'b1 && model_edges < LAST_EDGE) begin
+      model_edges++;
+      if (model_edges == 1) begin
+        model_code = 32;
+        model_weight = 32;
+      end else if (model_edges <= 7) begin
+        // drop the weight just tried on an overshoot, then try half of it on top
+        if (comp) model_code -= model_weight;
+        model_weight /= 2;
+        model_code += model_weight;
+      end else begin
+        model_sdo  = ((model_code - 32) >>> (LAST_EDGE - model_edges)) & 1;
+        model_done = model_edges == LAST_EDGE;
+      end
+    end
+
+  // largest signed code whose trial leaves the latch low, by a plain scan
+  function automatic int expected_code(int offset);
     int best = -32;
-    for (int c = -32; c <= 31; c++) if (!((offset + LSB_UA * c) > 0.0)) best = c;
+    for (int code = -32; code <= 31; code++) if (!overshoots(offset, 6'(code + 32))) best = code;
     return best;
   endfunction
 
   task automatic fail(string what);
     errors++;
-    $display("ERROR at %t, offset %0.3f uA: %s", $realtime, offset_ua, what);
+    if (errors <= MAX_MESSAGES)
+      $display("ERROR at %t, %s, offset %0d nA: %s", $realtime, scenario, offset_na, what);
   endtask
 
-  task automatic check_known(string when);
-    // Icarus 13 reports a concatenation as unknown even when it is not, so each output is checked alone
-    if ($isunknown(dac) || $isunknown(sdo) || $isunknown(done)) fail($sformatf("unknown output %s: dac=%b sdo=%b done=%b", when, dac, sdo, done));
+  task automatic check_model(string when);
+    if (dac !== 6'(model_code) || sdo !== model_sdo || done !== model_done)
+      fail($sformatf("%s: dac=%b sdo=%b done=%b, model dac=%b sdo=%b done=%b", when, dac, sdo, done,
+                     6'(model_code), model_sdo, model_done));
   endtask
 
-  task automatic clock;
-    #(PERIOD / 2) tck = 1'b1;
-    #(PERIOD / 2) tck = 1'b0;
+  // Tester actions inside the search, each as a period number and nanoseconds after its rising edge.
+  // They stay clear of both edges (0 and 100 ns) and of the period's end (200 ns).
+  int drop_period, drop_ns, rise_period, rise_ns, reset_period, reset_ns, reset_offset;
+
+  function automatic int random_range(int low, int high);
+    return low + int'($unsigned($random(seed)) % (high - low + 1));
+  endfunction
+
+  function automatic int clear_time();
+    int ns = random_range(5, 190);
+    return (ns >= 96 && ns <= 104) ? ns + 10 : ns;
+  endfunction
+
+  // the tester's count of enabled edges since reset, and the bits it has read
+  int edges;
+  logic [5:0] shifted;
+
+  // runs the scheduled actions of a period from one time in it to another
+  task automatic act(int period, int from_ns, int to_ns);
+    if (period != drop_period && period != rise_period && period != reset_period) begin
+      #(to_ns - from_ns);
+      return;
+    end
+    for (int ns = from_ns; ns < to_ns; ns++) begin
+      if (period == drop_period && ns == drop_ns) test_en = 1'b0;
+      if (period == rise_period && ns == rise_ns) test_en = 1'b1;
+      if (period == reset_period && ns == reset_ns) begin
+        rst_n = 1'b0;
+        offset_na = reset_offset;
+        edges = 0;
+        shifted = 'x;
+      end
+      if (period == reset_period && ns == reset_ns + 1) begin
+        check_model("just after reset");
+        if (dac !== 6'd0 || sdo !== 1'b0 || done !== 1'b0)
+          fail($sformatf("reset in the search left dac=%b sdo=%b done=%b", dac, sdo, done));
+      end
+      if (period == reset_period && ns == reset_ns + 3) rst_n = 1'b1;
+      #1;
+    end
   endtask
 
-  // test entry: TEST_EN up, reset held with TCK low, then released
-  task automatic enter_test(logic stale_comp);
-    tck = 1'b0;
-    test_en = 1'b1;
-    #5 rst_n = 1'b0;
-    comp = stale_comp;
-    #10;
-    check_known("in reset");
-    if (dac !== 6'd0 || sdo !== 1'b0 || done !== 1'b0) fail($sformatf("reset state dac=%0d sdo=%b done=%b", dac, sdo, done));
-    #5 rst_n = 1'b1;
-    #5;
+  // The tester's entry: TEST_EN up with RST_N low and TCK low, COMP still holding a decision from before.
+  task automatic enter(logic stale, logic test_en_at_start);
+    test_en = 1'b0;
+    #10 rst_n = 1'b0;
+    edges = 0;
+    shifted = 'x;
+    #1 check_model("in reset");
+    if (dac !== 6'd0 || sdo !== 1'b0 || done !== 1'b0)
+      fail($sformatf("reset state dac=%b sdo=%b done=%b", dac, sdo, done));
+    #9 test_en = test_en_at_start;
+    #10 rst_n = 1'b1;
+    #10 comp = stale;
+    #60;
   endtask
 
-  // one whole search, with the bits sampled on the falling edges as the tester does
-  task automatic search(real offset);
+  // One search as the tester runs it, with the actions scheduled above. A reset inside the search starts
+  // a new one at reset_offset, which is the one then checked.
+  task automatic search(int offset, logic stale, logic garbage, logic test_en_at_start);
     int want;
-    logic [5:0] want_bits;
-    logic [5:0] shifted;
-    real read_ua;
+    int error_na;
+    int periods_done = 0;
+    logic enabled_edge;
+    logic [5:0] held_dac;
+    logic held_sdo, held_done;
 
-    offset_ua = offset;
-    want = expected_code(offset);
-    want_bits = 6'(want);
     cases++;
+    offset_na = offset;
+    garbage_on_comp = 1'b0;
+    enter(stale, test_en_at_start);
+    garbage_on_comp = garbage;
 
-    // a stale decision that disagrees with the first real one
-    enter_test(!((offset) > 0.0));
+    for (int period = 1; period <= MAX_PERIODS && periods_done < HOLD_PERIODS; period++) begin
+      held_dac = dac;
+      held_sdo = sdo;
+      held_done = done;
 
-    for (int edge_number = 1; edge_number <= 16; edge_number++) begin
-      clock();
-      check_known($sformatf("after edge %0d", edge_number));
-      if (edge_number == 1 && dac !== 6'd32) fail($sformatf("edge 1 left dac=%0d, not 32", dac));
-      if (edge_number >= 8 && edge_number <= 13) shifted[13-edge_number] = sdo;
-      if (edge_number < 13 && done !== 1'b0) fail($sformatf("done high after edge %0d", edge_number));
-      if (edge_number >= 13 && done !== 1'b1) fail($sformatf("done low after edge %0d", edge_number));
-      if (edge_number >= 13 && sdo !== want_bits[0]) fail($sformatf("sdo moved after the last bit at edge %0d", edge_number));
+      tck = 1'b1;
+      enabled_edge = test_en === 1'b1;
+      if (enabled_edge) edges++;
+      act(period, 0, 100);
+      tck = 1'b0;
+      act(period, 100, 101);
+
+      // the tester samples just after the falling edge
+      check_model($sformatf("falling edge of period %0d", period));
+      if (!enabled_edge && period != reset_period && (dac !== held_dac || sdo !== held_sdo || done !== held_done))
+        fail($sformatf("moved with TEST_EN low in period %0d", period));
+      if (edges >= 8 && edges <= LAST_EDGE) shifted[LAST_EDGE-edges] = sdo;
+      if (done !== (edges >= LAST_EDGE)) fail($sformatf("done=%b after %0d edges", done, edges));
+      if (edges >= LAST_EDGE) periods_done++;
+
+      act(period, 101, 200);
     end
 
-    if (shifted !== want_bits) fail($sformatf("shifted %b (%0d), expected %b (%0d)", shifted, $signed(shifted), want_bits, want));
-    if (dac !== 6'(want + 32)) fail($sformatf("dac=%0d, expected %0d", dac, want + 32));
-    // the code reads the input current that balances the offset, within half a step inside the range
-    read_ua = LSB_UA * ($signed(shifted) + 0.5);
-    if (offset >= -16.0 && offset <= 16.0 && (read_ua + offset > 0.25 || read_ua + offset < -0.25))
-      fail($sformatf("read %0.3f uA against a balance at %0.3f uA", read_ua, -offset));
-    $display("offset %7.3f uA: code %3d, read %7.3f uA, expected code %3d", offset, $signed(shifted), read_ua, want);
+    garbage_on_comp = 1'b0;
+    drop_period = NEVER;
+    rise_period = NEVER;
+    reset_period = NEVER;
+    if (periods_done < HOLD_PERIODS) fail($sformatf("search not ended after %0d periods", MAX_PERIODS));
+
+    // the tester's view against the plain scan
+    want = expected_code(offset_na);
+    if (shifted !== 6'(want)) fail($sformatf("shifted %b, expected %b (%0d)", shifted, 6'(want), want));
+    if (dac !== 6'(want + 32)) fail($sformatf("final dac=%b, expected %b", dac, 6'(want + 32)));
+    if (model_code != want + 32) fail($sformatf("model ended on %0d, scan on %0d", model_code - 32, want));
+
+    // inside the range the code reads the balancing current within half a step
+    error_na = LSB_NA * want + LSB_NA / 2 + offset_na;
+    if (offset_na >= -16000 && offset_na <= 16000 && (error_na > LSB_NA / 2 || error_na < -LSB_NA / 2))
+      fail($sformatf("code %0d reads %0d nA against a balance at %0d nA", want, error_na - offset_na, -offset_na));
   endtask
+
+  int random_offset;
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
+    drop_period = NEVER;
+    rise_period = NEVER;
+    reset_period = NEVER;
 
-    // outputs right after reset, before any clock
-    #1 rst_n = 1'b0;
-    #1 check_known("in reset");
+    // every code, from the middle of its interval
+    scenario = "every code";
+    for (int code = -32; code <= 31; code++) search(-LSB_NA * code - LSB_NA / 4, code % 2 != 0, 1'b0, 1'b1);
 
-    // both sides of zero, a code boundary and just beside it, both ends
-    search(3.1);
-    search(-7.4);
-    search(0.0);
-    search(-2.0);
-    search(-1.99);
-    search(-2.01);
-    search(2.0);
-    search(-15.75);
-    search(20.0);
-    search(-20.0);
+    // both sides of every step boundary and on it
+    scenario = "step boundary";
+    for (int code = -31; code <= 31; code++) begin
+      search(-LSB_NA * code, 1'b1, 1'b0, 1'b1);
+      search(-LSB_NA * code + 1, 1'b0, 1'b0, 1'b1);
+      search(-LSB_NA * code - 1, 1'b1, 1'b0, 1'b1);
+    end
 
-    // no search without TEST_EN, so the code reads -32
-    cases++;
-    offset_ua = -3.0;
-    test_en = 1'b0;
-    rst_n = 1'b0;
-    #10 rst_n = 1'b1;
-    repeat (14) clock();
-    check_known("with TEST_EN low");
-    if (dac !== 6'd0 || sdo !== 1'b0 || done !== 1'b0) fail($sformatf("moved with TEST_EN low: dac=%0d sdo=%b done=%b", dac, sdo, done));
+    // ends of the range and beyond
+    scenario = "range ends";
+    search(16000, 1'b0, 1'b0, 1'b1);
+    search(16001, 1'b0, 1'b0, 1'b1);
+    search(40000, 1'b0, 1'b0, 1'b1);
+    search(-15500, 1'b1, 1'b0, 1'b1);
+    search(-15499, 1'b1, 1'b0, 1'b1);
+    search(-15501, 1'b0, 1'b0, 1'b1);
+    search(-40000, 1'b1, 1'b0, 1'b1);
 
-    // a pause in TEST_EN holds the search
-    cases++;
-    offset_ua = -4.3;
-    enter_test(1'b0);
-    repeat (3) clock();
-    test_en = 1'b0;
-    repeat (4) clock();
-    if (dac !== 6'b101000) fail($sformatf("paused search at dac=%b, expected 101000", dac));
-    test_en = 1'b1;
-    repeat (11) clock();
-    if (dac !== 6'(expected_code(-4.3) + 32) || done !== 1'b1) fail($sformatf("resumed search ended at dac=%0d done=%b", dac, done));
+    // garbage on COMP away from the decisions, both stale decisions
+    scenario = "garbage on COMP";
+    for (int code = -32; code <= 31; code += 3) begin
+      search(-LSB_NA * code - 100, 1'b0, 1'b1, 1'b1);
+      search(-LSB_NA * code - 400, 1'b1, 1'b1, 1'b1);
+    end
 
-    $display("rtl_test: %0d cases, %0d errors", cases, errors);
-    if (errors != 0) $fatal(1, "offset_search failed");
+    // clocks and decisions with TEST_EN low before the search
+    scenario = "TEST_EN late";
+    for (int period = 2; period <= 6; period++) begin
+      rise_period = period;
+      rise_ns = 150;
+      search(-3300 + 1700 * period, period % 2 == 0, 1'b1, 1'b0);
+    end
+
+    // TEST_EN dropping after each number of edges, in each half of TCK
+    scenario = "TEST_EN pause";
+    for (int period = 1; period <= 14; period++)
+      for (int half = 0; half < 2; half++) begin
+        drop_period = period;
+        drop_ns = half ? 150 : 50;
+        rise_period = period + 1 + half + period % 3;
+        rise_ns = half ? 30 : 170;
+        search(-4300 - 700 * period, half, period % 2, 1'b1);
+      end
+
+    // reset after each number of edges, in each half of TCK
+    scenario = "reset in the search";
+    for (int period = 1; period <= 14; period++)
+      for (int half = 0; half < 2; half++) begin
+        reset_period = period;
+        reset_ns = half ? 40 : 140;
+        reset_offset = 2600 - 900 * period;
+        search(-9100 + 1100 * period, half, period % 2, 1'b1);
+      end
+
+    // seeded random offsets, pauses and resets
+    scenario = "random";
+    for (int trial = 0; trial < RANDOM_SEARCHES; trial++) begin
+      random_offset = random_range(-18000, 18000);
+      if (random_range(0, 9) < 3) begin
+        drop_period = random_range(1, 14);
+        drop_ns = clear_time();
+        rise_period = drop_period + random_range(1, 4);
+        rise_ns = clear_time();
+      end
+      if (random_range(0, 9) < 2) begin
+        reset_period = random_range(1, 14);
+        reset_ns = clear_time();
+        reset_offset = random_range(-18000, 18000);
+      end
+      search(random_offset, random_range(0, 1), random_range(0, 1), 1'b1);
+    end
+
+    $display("cases = %0d", cases);
+    $display("errors = %0d", errors);
     $finish;
+  end
+
+  // time limit on the whole run, far beyond the cases above
+  initial begin
+    #20_000_000;
+    $display("ABORT: time limit reached");
+    $fatal(1);
   end
 
 endmodule
