@@ -16,7 +16,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# about 50 cells: a 60 um square die leaves room for the pins and two power stripes each way
+# about 90 cells in a 60 um square die, 40% of the core, with two power stripes each way
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.28 54.4
 export PLACE_DENSITY = 0.4

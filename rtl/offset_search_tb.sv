@@ -225,6 +225,8 @@ module offset_search_tb;
   endtask
 
   int random_offset;
+  int random_pauses = 0;
+  int random_resets = 0;
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
@@ -295,12 +297,14 @@ module offset_search_tb;
     for (int trial = 0; trial < RANDOM_SEARCHES; trial++) begin
       random_offset = random_range(-18000, 18000);
       if (random_range(0, 9) < 3) begin
+        random_pauses++;
         drop_period = random_range(1, 14);
         drop_ns = clear_time();
         rise_period = drop_period + random_range(1, 4);
         rise_ns = clear_time();
       end
       if (random_range(0, 9) < 2) begin
+        random_resets++;
         reset_period = random_range(1, 14);
         reset_ns = clear_time();
         reset_offset = random_range(-18000, 18000);
@@ -308,6 +312,7 @@ module offset_search_tb;
       search(random_offset, random_range(0, 1), random_range(0, 1), 1'b1);
     end
 
+    $display("random searches: %0d with a TEST_EN pause, %0d with a reset", random_pauses, random_resets);
     $display("cases = %0d", cases);
     $display("errors = %0d", errors);
     $finish;
