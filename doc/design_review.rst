@@ -56,9 +56,10 @@ name; "every corner" means tt, ss_hot and ff_cold.
      - serious
      - Reset sets u = 0; edge 1 sets u = 32; edges 2 to 7 decide bits 5 to 0; edges 8 to 13 shift c out MSB
        first; DONE with the last bit.
-     - ``make rtl-test`` (Icarus, offsets on both sides of zero and at code boundaries, stale decisions, reset
-       test on unknown outputs); rows test_code, test_code_mismatch and test_code_corners. The self-checking
-       bench is not built yet.
+     - Rows controller_bench and controller_reset (``make rtl-test``: the self-checking bench against a
+       reference model, with every code, both sides of every step boundary, stale decisions, TEST_EN pauses and
+       resets in the search, and the reset test on unknown outputs); the planted fault controller_trial_bit;
+       rows test_code, test_code_mismatch and test_code_corners.
    * - DR7
      - A configuration of kind models runs no DRC or LVS, so a drawn gain cell is never checked.
      - serious
