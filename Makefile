@@ -12,7 +12,7 @@ PACKAGES := build/python-packages.stamp
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages \
-	layout layout-png crossings
+	layout layout-png crossings datasheet datasheet-rows datasheet-curves test-mode-code
 
 # the test command of the README: unit tests, then the whole sign-off run
 test: pytest rtl-test rtl-synth cosim signoff pending
@@ -110,3 +110,32 @@ $(RTL_BUILD)/offset_search.so: rtl/offset_search.sv
 	cd $(RTL_BUILD)/verilator && ngspice -b $(NGSPICE_SCRIPTS)/vlnggen -- --x-initial 0 offset_search.v > vlnggen.log 2>&1
 	test -s $(RTL_BUILD)/verilator/offset_search.so || { cat $(RTL_BUILD)/verilator/vlnggen.log; exit 1; }
 	cp $(RTL_BUILD)/verilator/offset_search.so $@
+
+# Datasheet: its rows' table and curves from one sign-off run (DATASHEET_RUN, its folder, and DATASHEET_NAME,
+# for example "the sign-off run of commit fc210bf"), and the test-mode code from its own sweep at tt.
+DATASHEET_RUN ?= build/signoff/receiver
+DATASHEET_NAME ?=
+TEST_MODE_CODE := build/datasheet/test_mode_code
+TEST_MODE_OFFSETS := $(shell $(PYTHON) -c "print(','.join(f'{-14 + 0.7 * k:.1f}u' for k in range(41)))")
+
+datasheet: datasheet-rows datasheet-curves test-mode-code
+
+datasheet-rows: $(PACKAGES)
+	@test -n "$(DATASHEET_NAME)" || { echo "give DATASHEET_NAME, the name of the run in $(DATASHEET_RUN)"; exit 1; }
+	$(PYTHON) doc/datasheet_table.py $(DATASHEET_RUN) "$(DATASHEET_NAME)"
+
+datasheet-curves: $(PACKAGES)
+	@test -n "$(DATASHEET_NAME)" || { echo "give DATASHEET_NAME, the name of the run in $(DATASHEET_RUN)"; exit 1; }
+	$(PYTHON) doc/datasheet_plots.py transimpedance $(DATASHEET_RUN)/spec "$(DATASHEET_NAME)" doc/transimpedance.png \
+	  --corner tt --corner ss_hot --corner ff_cold
+	$(PYTHON) doc/datasheet_plots.py input-noise $(DATASHEET_RUN)/spec "$(DATASHEET_NAME)" doc/input_noise.png \
+	  --corner tt --corner ss_hot
+
+# test-mode search at tt on 41 injected offsets from -14 to +14 uA, about 40 minutes on two cores
+test-mode-code: $(PACKAGES) layout cosim
+	$(PYTHON) doc/datasheet_plots.py deck build/datasheet/test_mode_sweep.sp
+	signoff sim benches/datasheet.toml test_mode_sweep --corner tt --samples 0 -j 2 \
+	  --at input_offset=$(TEST_MODE_OFFSETS) --out $(TEST_MODE_CODE)
+	$(PYTHON) doc/datasheet_plots.py test-mode-code $(TEST_MODE_CODE)/spec \
+	  "signoff sim benches/datasheet.toml test_mode_sweep --corner tt, commit $$(git rev-parse --short HEAD)" \
+	  doc/test_mode_code.png
