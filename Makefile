@@ -136,6 +136,6 @@ test-mode-code: $(PACKAGES) layout cosim
 	$(PYTHON) doc/datasheet_plots.py deck build/datasheet/test_mode_sweep.sp
 	signoff sim benches/datasheet.toml test_mode_sweep --corner tt --samples 0 -j 2 \
 	  --at input_offset=$(TEST_MODE_OFFSETS) --out $(TEST_MODE_CODE)
+	name="signoff sim benches/datasheet.toml test_mode_sweep --corner tt, commit $$(git rev-parse --short HEAD)"; \
 	$(PYTHON) doc/datasheet_plots.py test-mode-code $(TEST_MODE_CODE)/spec \
-	  "signoff sim benches/datasheet.toml test_mode_sweep --corner tt, commit $$(git rev-parse --short HEAD)" \
-	  doc/test_mode_code.png
+	  "$$name, gain_cell and la_bias extracted" doc/test_mode_code.png

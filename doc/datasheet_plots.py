@@ -167,9 +167,11 @@ def plot_test_mode_code(spec, run, target):
 
     lower.plot(offsets, readings - offsets, "o", color="tab:blue", markersize=3.5)
     for level in (-1.5, 1.5):
-        lower.axhline(level, color="tab:red", linestyle="--", linewidth=0.8)
+        lower.axhline(level, color="tab:red", linestyle="--", linewidth=0.8,
+                      label="specification, 1.5 uA" if level > 0 else None)
     for level in (-0.25, 0.25):
-        lower.axhline(level, color="0.6", linewidth=0.8)
+        lower.axhline(level, color="0.6", linewidth=0.8, label="quantisation, 0.25 uA" if level > 0 else None)
+    lower.legend(fontsize=7, loc="lower right", ncol=2)
     lower.set_ylim(-2, 2)
     lower.set_xlabel("open-loop offset (uA)")
     lower.set_ylabel("reading - offset (uA)")

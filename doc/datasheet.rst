@@ -1,0 +1,237 @@
+Dowel-light receiver front end
+==============================
+
+Dowel-light is the optical receiver front end of a photonic chip-to-chip link in SKY130. It takes the current
+of a 200 fF photodiode and drives a limited differential CML signal at 1 Gb/s into an on-chip CDR. A
+shunt-feedback TIA and its matched dummy give a pseudo-differential signal, which a level shift lifts into
+three active-feedback limiting cells and a CML buffer. An integrating offset loop senses the outputs and
+cancels the mean photocurrent and the offset at the TIA inputs, so the receiver needs no trim in normal
+operation. In test mode the loop is opened and a 6-bit current DAC, a StrongARM latch and a search
+controller read the receiver's offset with no light, for a production tester.
+
+Pins
+----
+
+The IP is the analog receiver (``circuits/receiver.sp``) and its test controller ``offset_search``
+(``rtl/offset_search.sv``). Levels are at tt unless noted.
+
+=========  =========  ===============================  ====================================================
+Pin        Direction  Level                            Function
+=========  =========  ===============================  ====================================================
+VDD        supply     1.71 to 1.89 V                   one supply for the analog blocks and the controller
+VSS        supply     0 V                              ground
+IN         in         about 0.82 V                     photodiode anode, photocurrent flows into the pin
+OUTP       out        CML, high at VDD, 0.4 V swing    limited output to the CDR, rises with the light
+OUTN       out        CML, high at VDD, 0.4 V swing    complement of OUTP
+IBIAS      in         20 uA into the pin               reference of every bias current and of the DAC step
+TEST_EN    in         1.8 V CMOS                       low in normal operation, high opens the loop and
+                                                       enables the DAC, the latch and the controller
+TCK        in         1.8 V CMOS                       5 MHz test clock, held low in normal operation
+RST_N      in         1.8 V CMOS                       controller reset, active low
+SDO        out        1.8 V CMOS                       offset code, MSB first
+DONE       out        1.8 V CMOS                       high when the code has been shifted out
+=========  =========  ===============================  ====================================================
+
+Inside the IP the controller drives the DAC code on D5 to D0 of the receiver and reads the latch on COMP.
+These nets are ports of ``circuits/receiver.sp`` only so that the benches can attach the controller model.
+
+Operating conditions
+--------------------
+
+=========================  ===========================================================================
+Condition                  Value
+=========================  ===========================================================================
+Supply                     1.71 to 1.89 V
+Temperature                0 to 100 C
+Bias current               20 uA into IBIAS, from a source with 10 MOhm in parallel
+Photodiode                 200 fF, joined to IN through a 20 Ohm and 50 fF pad
+Photocurrent               10 uA mean, 20 uApp, NRZ at 1 Gb/s with 30 ps edges
+Output load                100 fF on each of OUTP and OUTN
+Test clock                 5 MHz, 50% duty cycle, in test mode only
+=========================  ===========================================================================
+
+The corners of the figures below are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 100 C, high resistors and MIM) and
+ff_cold (ff, 1.89 V, 0 C, low resistors and MIM).
+
+Performance
+-----------
+
+The table holds every row of the specification and every row of the project's own, with its limit, the
+value at each corner and the worst over the corners that the row names. Source says which netlist made the
+figure. "Schematic with gain_cell and la_bias extracted" means that the drawn gain cells and their tail bias
+were simulated from their layout (capacitance only), and every other block as transistors with estimated
+wire loads. Rows of the model say model. A row whose bench does not exist yet reads not built, and a row
+listed as open in ``signoff/pending`` reads pending.
+
+.. include:: datasheet_rows.rst
+
+The table is written by ``doc/datasheet_table.py`` from the ``spec/values.csv`` and ``spec/table.md`` of a
+sign-off run. To write it again from another run, for example the last CI run in ``build/signoff/receiver``:
+
+.. code-block:: sh
+
+   make datasheet-rows DATASHEET_RUN=build/signoff/receiver \
+     DATASHEET_NAME="the CI run of commit $(git rev-parse --short HEAD)"
+
+Noise is an estimate from ``.noise``, because ngspice has no noise in transient analyses. The noise row
+divides the output noise from 1 MHz to 2 GHz by the midband transimpedance.
+
+Power
+-----
+
+The bench eye of the sign-off run of commit fc210bf (schematic with gain_cell and la_bias extracted) printed
+the mean supply power while receiving PRBS7 at 20 uApp:
+
+=========  =========  ================
+Corner     Power      Supply current
+=========  =========  ================
+tt         13.1 mW    7.26 mA
+ss_hot     12.4 mW    7.27 mA
+ff_cold    14.1 mW    7.45 mA
+=========  =========  ================
+
+Only the value at tt is a row of the specification (at most 30 mW).
+
+Main curves
+-----------
+
+.. image:: transimpedance.png
+   :alt: Differential transimpedance against frequency at tt, ss_hot and ff_cold
+
+Differential transimpedance against frequency with the offset loop closed at the 10 uA mean, at tt, ss_hot
+and ff_cold (bench ac of the sign-off run of commit fc210bf, schematic with gain_cell and la_bias extracted).
+The lower corner is the offset loop's crossing and the upper one the chain's bandwidth. The dashed line is
+the specification's 80 dBOhm.
+
+.. image:: eye_tt.png
+   :alt: Eye of OUTP - OUTN at tt
+
+Eye of OUTP - OUTN at tt, two PRBS7 periods at 1 Gb/s and 20 uApp folded after the latency found by
+correlation (bench eye of the CI run of commit 4d2848a, schematic with gain_cell and la_bias extracted,
+``python3 -m dowel.eyeplot``). The circuits and benches have not changed since that commit.
+
+.. image:: input_noise.png
+   :alt: Input-referred noise density against frequency at tt and ss_hot
+
+Input-referred noise density, the output noise density of ``.noise`` over the magnitude of the
+transimpedance at each frequency, from 1 MHz to 2 GHz at tt and ss_hot (bench noise of the sign-off run of
+commit fc210bf, schematic with gain_cell and la_bias extracted). The density is near 6.5 pA/rtHz from 100
+to 300 MHz and rises towards both ends of the band.
+
+.. image:: bathtubs.png
+   :alt: BER bathtubs and sensitivity from the model
+
+BER bathtubs and the sensitivity at a BER of 1e-12, drawn by the Python model over long PRBS records
+(model). The figure comes with the model and is not made by ``make datasheet``.
+
+.. image:: gain_cell_vs_pair.png
+   :alt: Response of the gain cell beside the best resistively loaded pair
+
+Response of one active-feedback gain cell beside the best resistively loaded pair at the same current, which
+shows the gain-bandwidth that the feedback transconductor buys. The figure comes with the bench
+gbw_advantage and is not made by ``make datasheet``.
+
+The curves of transimpedance and noise are made by ``make datasheet-curves`` from a named run folder
+(``DATASHEET_RUN`` and ``DATASHEET_NAME`` as above), and every plot prints the name of its run under it.
+``make datasheet`` writes the table, these two curves and the test-mode curve below in one go.
+
+Acquisition
+-----------
+
+The offset loop needs no calibration, but it takes some microseconds to settle after the supply comes up and
+after TEST_EN falls. The figures below come from the benches acquisition_power_up and acquisition_test_en, run
+outside CI with ``signoff sim signoff/receiver.toml acquisition_power_up acquisition_test_en --corner
+tt,ss_hot`` on the nominal part (schematic with gain_cell and la_bias extracted). Both run the whole receiver
+for 25 us with PRBS7 at 20 uApp. The first ramps the supply from 0 in 1 us with every capacitor empty, and the
+second starts in test mode and lowers TEST_EN at 10 ns. Bits are settled from the first bit after which none
+is wrong, and the offset is settled once the mean output of every later pattern period stays within 0.1 uA of
+its final value, referred to the input.
+
+=====================================  ========  ========
+Time after the event (us)              tt        ss_hot
+=====================================  ========  ========
+Power-up, bits settled                 1.49      1.58
+Power-up, offset settled               6.0       6.4
+TEST_EN falls, bits settled            0.002     0.002
+TEST_EN falls, offset settled          9.4       12.6
+=====================================  ========  ========
+
+Note that the data are right long before the offset has settled, because the offset left to remove is a
+small part of the 20 uApp eye. A part with mismatch also has to remove its own offset after test mode,
+because test mode holds the integrator at the nominal level. For a 5 uA open-loop offset (3 sigma of the row
+open_loop_offset) the loop's time constant under data gives about 14 us at tt and 20 us at ss_hot. This is
+an estimate from the fitted time constant, not a run.
+
+Test mode
+---------
+
+The tester reads the receiver's offset with no light on the photodiode. TCK runs at 5 MHz with a 50% duty
+cycle. A faster clock leaves the level shift's slow settling tail in the latch decisions, which the row
+test_settling would catch. The procedure starts from normal operation:
+
+====  ======================================================================================================
+Step  Pins
+====  ======================================================================================================
+1     Hold RST_N and TCK low, and raise TEST_EN.
+2     Release RST_N 10 ns or more later, with TCK still low.
+3     Give 14 TCK periods of 200 ns, the first rising edge 120 ns or more after RST_N.
+4     Sample SDO on the falling edges after rising edges 8 to 13, MSB first, as the signed code c.
+5     Check that DONE is high after edge 13.
+6     Lower TEST_EN to return to normal operation (see Acquisition).
+====  ======================================================================================================
+
+The whole search takes 2.8 us of TCK. The controller loads the mid code on the first rising edge and decides
+one DAC bit on each of the next six, and the latch decides on each falling edge. The DAC adds 0.5 c uA of
+differential input current, from -16 to +15.5 uA.
+
+The offset is read as 0.5 (c + 0.5) uA, referred to the photocurrent. It is the input current at which OUTP
+and OUTN cross with the DAC at mid code, and it is read to within a quarter of a step (0.25 uA) for a part
+that settles in time. For example, a part that needs +3.3 uA at its input to balance returns c = 6 and reads
+3.25 uA. A search that did not run reads c = -32, as does a part whose offset lies below -15.5 uA.
+
+.. image:: test_mode_code.png
+   :alt: Test-mode reading against the open-loop offset at tt
+
+Reading of the search against the part's open-loop offset at tt, over 41 offsets from -14 to +14 uA injected
+at the photodiode node (``make test-mode-code``: ``signoff sim benches/datasheet.toml test_mode_sweep
+--corner tt`` at commit fc210bf, schematic with gain_cell and la_bias extracted, controller as its Verilator
+model). The deck is the bench test_mode with one more current source, and the open-loop offset of each point
+comes from that bench's own DC sweep. The lower plot gives the reading minus the offset against the
+quantisation of plus and minus 0.25 uA and the specification's 1.5 uA.
+
+The error stays within 0.45 uA over the whole range, but it grows with the offset, because the DAC's step is
+slightly below its nominal 0.5 uA. An ideal search with a step of 0.4875 to 0.4925 uA returns the same code as
+the part at 37 to 39 of the 41 points, against 29 with a step of exactly 0.5 uA, so the step is about 2% small
+at tt. The DAC's own bench compares each unit with the DAC's reference current (0.22% at tt), so the rest lies
+between IBIAS and that reference, which we have not separated further. The sweep was run at tt only.
+
+Layout
+------
+
+The gain cell and its tail bias are drawn with gdstk (``layout/gain_cell.py``, ``make layout``). The limiting
+amplifier places the gain cell three times and the tail bias once. The areas are those of the GDS bounding
+boxes, from the drawn cells' run ``signoff run signoff/gain_cell.toml`` (figure gain_cell.area_um2) in the
+CI run of commit 4d2848a, and from ``make layout`` at commit fc210bf:
+
+=========  ================  ==========
+Cell       Size (um)         Area
+=========  ================  ==========
+gain_cell  36.7 by 32.9      1209 um^2
+la_bias    11.3 by 19.3      218 um^2
+=========  ================  ==========
+
+.. image:: gain_cell_layout.png
+   :alt: Drawn gain cell, from the tail array at the bottom to the load resistors at the top
+
+The drawn gain cell (``make layout-png``), from the tail array at the bottom through the three pairs to the
+load resistors and the VDD rail at the top.
+
+Behaviour at the crossings
+--------------------------
+
+Beside the three corners the receiver was run once at the four crossings that the operating range allows
+(``make crossings``, outside CI, design notes, section Crossings). Every row still holds there. At low
+resistor values and 100 C the gain cells lose about 2.5 dB each, because their tails take a fixed current from
+IBIAS. The transimpedance then falls to 88.5 dBOhm and the chain no longer limits fully at 20 uApp. OUTP - OUTN
+reaches about 0.22 V at the eye centre against a static swing of 0.30 to 0.32 V a side, with every bit still
+right. A CDR that needs a fixed input swing should take this into account.
