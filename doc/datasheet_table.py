@@ -26,20 +26,17 @@ class TableError(Exception):
 
 
 class Row:
-    def __init__(self, spec, origin):
+    def __init__(self, spec):
         self.name = spec["name"]
         self.figure = spec.get("figure", "")
         self.bench = self.figure.split(".")[0] if self.figure else spec.get("bench", "")
         self.minimum = spec.get("min")
         self.maximum = spec.get("max")
         self.unit = spec.get("unit", "")
-        self.corners = spec.get("corners")
         self.samples = spec.get("samples")
         self.statistic = spec.get("statistic")
         self.stretch = bool(spec.get("stretch", False))
         self.label = spec.get("about", self.name)
-        self.origin = origin
-        self.defined = "figure" in spec
         self.values = []
         self.status = None
         self.pending = False
@@ -86,9 +83,8 @@ def read_config(path, root):
     for layer, config in layers:
         corners += [corner["name"] for corner in config.get("corner", [])]
         # the locked limits file holds the specification's rows, every other file the project's own
-        origin = "specification" if layer.name.endswith(".limits.toml") else "project"
-        rows = [Row(spec, origin) for spec in config.get("spec", [])]
-        (specification if origin == "specification" else project).extend(rows)
+        rows = specification if layer.name.endswith(".limits.toml") else project
+        rows.extend(Row(spec) for spec in config.get("spec", []))
     if not corners:
         raise TableError(f"{path}: no corners in the configuration or its includes")
     names = [row.name for row in specification + project]
@@ -97,7 +93,7 @@ def read_config(path, root):
         raise TableError(f"{path}: rows defined twice: {', '.join(sorted(duplicates))}")
     for name, (bench, about) in EXPECTED_ROWS.items():
         if name not in names:
-            project.append(Row({"name": name, "bench": bench, "about": about}, "project"))
+            project.append(Row({"name": name, "bench": bench, "about": about}))
     return layers[-1][1].get("name", Path(path).stem), corners, specification, project
 
 

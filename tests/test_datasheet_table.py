@@ -128,14 +128,14 @@ def test_worst_is_least_for_a_minimum_and_greatest_for_a_maximum(tmp_path, order
 
 @pytest.mark.parametrize("values, worst", [((95.0, 102.0), (95.0, "tt")), ((102.0, 95.0), (95.0, "ss_hot"))])
 def test_minimum_row_picks_least_in_both_orders(values, worst):
-    row = TABLE.Row({"name": "gain", "figure": "ac.gain", "min": 80, "unit": "dB"}, "specification")
+    row = TABLE.Row({"name": "gain", "figure": "ac.gain", "min": 80, "unit": "dB"})
     row.values = [("tt", "tt", values[0], "extracted"), ("ss_hot", "ss_hot", values[1], "extracted")]
     assert TABLE.worst_cell(row, ["tt", "ss_hot"]) == f"{worst[0]:g} at {worst[1]}"
 
 
 @pytest.mark.parametrize("values, worst", [((0.3, 0.5), "0.5 at ss_hot"), ((0.5, 0.3), "0.5 at tt")])
 def test_maximum_row_picks_greatest_in_both_orders(values, worst):
-    row = TABLE.Row({"name": "noise", "figure": "noise.n", "max": 0.7, "unit": "uA"}, "specification")
+    row = TABLE.Row({"name": "noise", "figure": "noise.n", "max": 0.7, "unit": "uA"})
     row.values = [("tt", "tt", values[0], "extracted"), ("ss_hot", "ss_hot", values[1], "extracted")]
     assert TABLE.worst_cell(row, ["tt", "ss_hot"]) == worst
 
@@ -143,7 +143,7 @@ def test_maximum_row_picks_greatest_in_both_orders(values, worst):
 @pytest.mark.parametrize("values, worst", [((-1.5, 0.2), "-1.5 at tt"), ((0.2, -1.5), "-1.5 at ss_hot"),
                                            ((1.7, -1.5), "+1.7 at tt")])
 def test_two_bound_row_picks_least_margin(values, worst):
-    row = TABLE.Row({"name": "offset", "figure": "offset.o", "min": -2, "max": 2, "unit": "uA"}, "specification")
+    row = TABLE.Row({"name": "offset", "figure": "offset.o", "min": -2, "max": 2, "unit": "uA"})
     row.values = [("tt", "tt", values[0], "extracted"), ("ss_hot", "ss_hot", values[1], "extracted")]
     assert TABLE.worst_cell(row, ["tt", "ss_hot"]) == worst
 
