@@ -12,7 +12,7 @@ EDGE = 30e-12
 SAMPLES_PER_BIT = 64
 # sampling delays searched for the eye, in bits after the bit's start at the input
 WINDOW_BITS = 4
-FREQUENCIES = np.logspace(3, 10.5, 301)
+FREQUENCIES = np.logspace(3, 10.5, 751)
 
 
 @dataclass(frozen=True)

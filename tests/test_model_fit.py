@@ -1,0 +1,177 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from dowel.wrdata import DataError
+from model import bench, decks, fit
+from model.blocks import Buffer, GainCell, LevelShift, OffsetLoop, Tia, laplace
+from model.decks import SimulationError
+from model.fit import FitError
+
+FREQ = np.logspace(5, np.log10(20e9), 107)
+
+
+def tia_runs(tia, freq=FREQ):
+    z = tia.response(freq)
+    return z / tia.amplifier(freq), z
+
+
+def cell_runs(cell, freq=FREQ):
+    # node 1: y1 V1 + Gmf V2 = Gm1 Vin + I1, node 2: -Gm2 V1 + y2 V2 = I2
+    s = laplace(freq)
+    y1, y2 = 1 / cell.R1 + s * cell.C1, 1 / cell.R2 + s * cell.C2
+    det = y1 * y2 + cell.Gm2 * cell.Gmf
+
+    def solve(rhs1, rhs2):
+        return (y2 * rhs1 - cell.Gmf * rhs2) / det, (cell.Gm2 * rhs1 + y1 * rhs2) / det
+
+    v_in = np.full(len(freq), 0.3 + 0.1j)
+    v1_a, v2_a = solve(cell.Gm1 * v_in, 0)
+    return (v_in, v1_a), solve(1.0, 0), solve(0, 1.0), v2_a / v_in
+
+
+def test_tia_fit_returns_its_parameters():
+    tia = Tia(A=8.2, T_A=85e-12, R_F=2580, C_T=338e-15, C_F=13e-15)
+    found = fit.fit_tia(FREQ, *tia_runs(tia))
+    for name in ("A", "T_A", "R_F", "C_T", "C_F"):
+        assert getattr(found, name) == pytest.approx(getattr(tia, name), rel=1e-6)
+
+
+def test_tia_fit_refuses_a_non_inverting_amplifier():
+    tia = Tia(A=8.2, T_A=85e-12, R_F=2580, C_T=338e-15)
+    v_in, z = tia_runs(tia)
+    with pytest.raises(FitError, match="TIA"):
+        fit.fit_tia(FREQ, -v_in, z)
+
+
+def test_cell_fit_returns_its_poles():
+    cell = GainCell(Gm1=2.3e-3, Gm2=1.5e-3, Gmf=0.33e-3, R1=1270, R2=1260, C1=55e-15, C2=80e-15, V_L=0.41)
+    found = fit.fit_cell(1, FREQ, *cell_runs(cell), swing=0.41)
+    for name in ("Gm1", "Gm2", "Gmf", "R1", "R2", "C1", "C2"):
+        assert getattr(found, name) == pytest.approx(getattr(cell, name), rel=1e-6)
+    assert found.wn == pytest.approx(cell.wn, rel=1e-6) and found.zeta == pytest.approx(cell.zeta, rel=1e-6)
+
+
+def test_cell_fit_with_swapped_nodes_fails():
+    cell = GainCell(Gm1=2.3e-3, Gm2=1.5e-3, Gmf=0.33e-3, R1=1270, R2=1260, C1=55e-15, C2=80e-15)
+    signal, node1, node2, response = cell_runs(cell)
+    with pytest.raises(FitError):
+        fit.fit_cell(1, FREQ, signal, node2, node1, response, 0.4)
+
+
+def test_cell_off_its_two_poles_fails():
+    cell = GainCell(Gm1=2.3e-3, Gm2=1.5e-3, Gmf=0.33e-3, R1=1270, R2=1260, C1=55e-15, C2=80e-15)
+    signal, node1, node2, response = cell_runs(cell)
+    slow = response / (1 + laplace(FREQ) / (2 * np.pi * 1e9))
+    with pytest.raises(FitError, match="cell 2"):
+        fit.fit_cell(2, FREQ, signal, node1, node2, slow, 0.4)
+
+
+def test_level_shift_fit_returns_its_doublet():
+    shift = LevelShift(H0=0.993, H_inf=0.935, tau_p=24e-9)
+    v_in = np.full(len(FREQ), 1.0 + 0j)
+    found = fit.fit_level_shift(FREQ, v_in, shift.response(FREQ))
+    assert found.H0 == pytest.approx(0.993, rel=1e-5)
+    assert found.H_inf == pytest.approx(0.935, rel=1e-5)
+    assert found.tau_p == pytest.approx(24e-9, rel=1e-4)
+
+
+def test_buffer_fit_returns_its_pole():
+    buffer = Buffer(A_B=1.39, f_B=5.9e9, V_L=0.39)
+    v_in = np.full(len(FREQ), 0.2 + 0j)
+    found = fit.fit_buffer(FREQ, v_in, v_in * buffer.response(FREQ), 0.39)
+    assert found.A_B == pytest.approx(1.39, rel=1e-9) and found.f_B == pytest.approx(5.9e9, rel=1e-9)
+
+
+def test_loop_fit_returns_its_poles():
+    freq = np.logspace(2, 8, 121)
+    loop = OffsetLoop(G0=2.1e-3, f_i=2.4e3, f_p1=2.1e6, f_p2=19e6)
+    found = fit.fit_loop(freq, loop.response(freq))
+    assert found.G0 == pytest.approx(2.1e-3, rel=1e-4)
+    assert found.f_i == pytest.approx(2.4e3, rel=1e-4)
+    assert found.f_p1 == pytest.approx(2.1e6, rel=1e-3)
+
+
+def test_loop_fit_off_its_data_fails():
+    freq = np.logspace(2, 8, 121)
+    loop = OffsetLoop(G0=2.1e-3, f_i=2.4e3, f_p1=2.1e6, f_p2=19e6)
+    # a notch the three poles can't follow
+    notch = 1 - 0.5 * np.exp(-np.log(freq / 3e4) ** 2)
+    with pytest.raises(FitError, match="offset loop"):
+        fit.fit_loop(freq, loop.response(freq) * notch)
+
+
+def test_read_print(tmp_path):
+    path = tmp_path / "levels.txt"
+    path.write_text("title\n-----\nIndex   levels\n-----\n0\t8.18e-01\t\n1\t8.19e-01\n2\t1.46\n3\t0.89\n")
+    assert fit.read_print(path, "levels", 4) == [0.818, 0.819, 1.46, 0.89]
+    path.write_text("Index   levels\n0\t8.18e-01\n1\t8.19e-01\n3\t0.89\n")
+    with pytest.raises(DataError, match="indices"):
+        fit.read_print(path, "levels", 4)
+    path.write_text("Index   levels\n0\t8.18e-01\n1\tnan\n2\t1.46\n3\t0.89\n")
+    with pytest.raises(DataError, match="not finite"):
+        fit.read_print(path, "levels", 4)
+    path.write_text("Index   levels\n0\t8.18e-01\n1\tvolts\n2\t1.46\n3\t0.89\n")
+    with pytest.raises(DataError, match="not a number"):
+        fit.read_print(path, "levels", 4)
+    with pytest.raises(DataError, match="missing"):
+        fit.read_print(tmp_path / "absent.txt", "levels", 4)
+
+
+def test_limit_swings_need_both_signs(tmp_path):
+    table = "Index   swing\n0\t{}\n1\t-0.47\n2\t-0.48\n3\t-0.49\n"
+    (tmp_path / "limit_plus.txt").write_text(table.format(-0.46))
+    (tmp_path / "limit_minus.txt").write_text(table.format(0.47).replace("-", ""))
+    assert fit.limit_swings(tmp_path) == pytest.approx([0.465, 0.47, 0.48, 0.49])
+    (tmp_path / "limit_minus.txt").write_text(table.format(-0.47))
+    with pytest.raises(FitError, match="does not change sign"):
+        fit.limit_swings(tmp_path)
+
+
+def test_receiver_without_runs_fails(tmp_path):
+    with pytest.raises(DataError, match="missing"):
+        fit.receiver(tmp_path)
+
+
+def test_garbled_signal_run_fails(tmp_path):
+    (tmp_path / "signal.dat").write_text(" frequency v_in v_in\n 1e6 3.2e2 2e-1\n 2e6 3.2e2 oops\n")
+    (tmp_path / "limit_plus.txt").write_text("0\t0.4\n1\t0.4\n2\t0.4\n3\t0.4\n")
+    (tmp_path / "limit_minus.txt").write_text("0\t-0.4\n1\t-0.4\n2\t-0.4\n3\t-0.4\n")
+    with pytest.raises(DataError, match="not a number"):
+        fit.receiver(tmp_path)
+
+
+def test_noise_density_referred_to_the_input():
+    ac_freq = np.logspace(3, 10, 71)
+    z = 1e5 / (1 + 1j * ac_freq / 1e9)
+    noise_freq = np.logspace(6, 10, 41)
+    onoise = 1e-12 * np.abs(1e5 / (1 + 1j * noise_freq / 1e9))
+    assert fit.input_noise_density(noise_freq, onoise, ac_freq, z) == pytest.approx(np.full(41, 1e-12), rel=1e-3)
+    with pytest.raises(FitError, match="negative"):
+        fit.input_noise_density(noise_freq, -onoise, ac_freq, z)
+
+
+def test_decks_hold_the_project_rules():
+    chain = decks.chain_deck("header.spice", "cells.spice")
+    for text in (chain, decks.loop_deck("h", "n", 1.46, 0.82, 0.82), decks.receiver_deck("h", "n")):
+        assert "set num_threads=1" in text and "optran 1 1 1 0 1n 0" in text
+        assert not any("klu" in line.lower() for line in text.split("\n") if not line.startswith("*"))
+        assert text.startswith("* ")
+    assert '.include "header.spice"' in chain and '.include "cells.spice"' in chain
+    for cell in decks.CELLS:
+        assert f"in1p{cell} 0 xla.xcell{cell}.n1p" in chain
+    assert "noise v(outp,outn) ipd" in decks.receiver_deck("h", "n")
+
+
+@pytest.mark.parametrize("body", [".include nofile.inc\n", "r1 a 0 1k\n.control\nop\nwrdata out.dat v(nothere)\n.endc\n"])
+def test_failed_simulation_raises(tmp_path, body):
+    assert shutil.which("ngspice"), "ngspice is needed for this test"
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        decks.run(tmp_path, "broken", "* broken deck\n" + body + ".end\n")
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 2
