@@ -12,7 +12,7 @@ PACKAGES := build/python-packages.stamp
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages \
-	layout layout-png crossings
+	layout layout-png crossings bathtubs
 
 # the test command of the README: unit tests, then the whole sign-off run
 test: pytest rtl-test rtl-synth cosim signoff pending
@@ -110,3 +110,15 @@ $(RTL_BUILD)/offset_search.so: rtl/offset_search.sv
 	cd $(RTL_BUILD)/verilator && ngspice -b $(NGSPICE_SCRIPTS)/vlnggen -- --x-initial 0 offset_search.v > vlnggen.log 2>&1
 	test -s $(RTL_BUILD)/verilator/offset_search.so || { cat $(RTL_BUILD)/verilator/vlnggen.log; exit 1; }
 	cp $(RTL_BUILD)/verilator/offset_search.so $@
+
+# Bathtubs of the model over PRBS7 and PRBS15 at the three corners, from the bench model's runs:
+# doc/bathtubs.png and build/bathtubs/figures.txt
+BATHTUB_CORNERS := tt ss_hot ff_cold
+bathtubs: $(PACKAGES) layout
+	rm -rf build/bathtubs && mkdir -p build/bathtubs
+	for corner in $(BATHTUB_CORNERS); do \
+	  $(SIM) model --corner $$corner || exit 1; \
+	  cp -r $(RUNS).model/spec/model/$$corner build/bathtubs/$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.bathtubs doc/bathtubs.png build/bathtubs/figures.txt \
+	  $(foreach corner,$(BATHTUB_CORNERS),$(corner)=build/bathtubs/$(corner))

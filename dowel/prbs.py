@@ -22,6 +22,17 @@ def prbs7(count):
     return bits
 
 
+def prbs15(count):
+    # x^15 + x^14 + 1 with feedback from stages 14 and 15, seeded with all ones
+    state = 0x7FFF
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | bit) & 0x7FFF
+        bits.append(bit)
+    return bits
+
+
 def pwl_points(bits):
     half_edge = EDGE_PS // 2
     level = [("0", HIGH)[bit] for bit in bits]

@@ -39,8 +39,10 @@ def margins(eye, amplitude=1.0):
 
 
 def best_delay(eye, sigma, amplitude):
-    curve = log_bathtub(margins(eye, amplitude), sigma)
-    return int(np.argmax(-curve)), curve
+    # The eye centre is where the worst bit has the most margin. Far above the sensitivity the ratio is
+    # below any float over most of the eye, so its own minimum would not mark the centre.
+    found = margins(eye, amplitude)
+    return int(np.argmax(found.min(axis=0))), log_bathtub(found, sigma)
 
 
 def sensitivity(eye, sigma, low=1e-9, high=1e-3):
@@ -58,12 +60,11 @@ def sensitivity(eye, sigma, low=1e-9, high=1e-3):
     return brentq(excess, low, high, xtol=1e-12, rtol=1e-9)
 
 
-def opening_ui(curve, samples_per_bit, target=TARGET):
-    """Width, in UI, of the stretch around the best delay where the ratio stays at or below the target."""
+def opening_edges(curve, best, target=TARGET):
+    """Delays, in samples and interpolated in log ratio, where the bathtub around best crosses the target."""
     limit = math.log(target)
-    best = int(np.argmin(curve))
     if curve[best] > limit:
-        return 0.0
+        return None
     edges = []
     for direction in (-1, 1):
         index = best
@@ -74,4 +75,10 @@ def opening_ui(curve, samples_per_bit, target=TARGET):
         outside = index + direction
         fraction = (limit - curve[index]) / (curve[outside] - curve[index])
         edges.append(index + direction * fraction)
-    return (edges[1] - edges[0]) / samples_per_bit
+    return tuple(edges)
+
+
+def opening_ui(curve, samples_per_bit, best=None, target=TARGET):
+    """Width, in UI, of the stretch around the best delay where the ratio stays at or below the target."""
+    edges = opening_edges(curve, int(np.argmin(curve)) if best is None else best, target)
+    return 0.0 if edges is None else (edges[1] - edges[0]) / samples_per_bit

@@ -179,6 +179,15 @@ def test_opening_of_a_v_shaped_bathtub():
     assert ber.opening_ui(curve, samples_per_bit) == pytest.approx(1.0)
 
 
+def test_best_delay_is_the_eye_centre():
+    # the ratio is equally negligible at delays 1 and 2; the worst bit has more margin at delay 2
+    signs = np.array([1.0, -1.0])
+    samples = np.array([[0.0, 1.0, 2.0, 0.5], [0.0, -2.0, -1.5, -0.5]])
+    best, curve = ber.best_delay((signs, samples), 1e-3, 1.0)
+    assert best == 2
+    assert curve[1] < np.log(1e-100) and curve[2] < np.log(1e-100)
+
+
 def test_opening_refuses_a_bathtub_without_walls():
     with pytest.raises(MeasureError, match="end of the window"):
         ber.opening_ui(np.full(20, np.log(1e-20)), 10)

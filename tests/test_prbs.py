@@ -33,6 +33,17 @@ def test_sequence_is_prbs7():
     assert len(windows) == 127 and (0,) * 7 not in windows
 
 
+def test_sequence_is_prbs15():
+    period = 2 ** 15 - 1
+    bits = prbs.prbs15(period + 200)
+    assert bits[:200] == bits[period:]
+    assert sum(bits[:period]) == 2 ** 14
+    assert all(bits[n] == bits[n - 14] ^ bits[n - 15] for n in range(15, 400))
+    text = "".join(map(str, bits[:period + 15]))
+    assert "1" * 15 in text and "1" * 16 not in text
+    assert "0" * 14 in text and "0" * 15 not in text
+
+
 def test_sequence_start():
     text = "".join(map(str, prbs.prbs7(40)))
     assert text == "0000001000001100001010001111001000101100"
