@@ -10,7 +10,6 @@ from dowel.wrdata import DataError, read_table
 from model import ber, decks, fit
 from model.decks import SimulationError
 from model.fit import FitError
-from model.receiver import Receiver
 
 FIGURES = ("bandwidth_error_pct", "sensitivity_uapp", "bandwidth_mhz")
 
