@@ -13,7 +13,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages \
 	layout layout-png crossings gbw-plot controller-bench controller-flow datasheet datasheet-rows \
-	datasheet-curves test-mode-code
+	datasheet-curves test-mode-code bathtubs
 
 # the test command of the README: unit tests, then the whole sign-off run
 test: pytest rtl-test rtl-synth cosim signoff pending
@@ -148,3 +148,15 @@ test-mode-code: $(PACKAGES) layout cosim
 	name="signoff sim benches/datasheet.toml test_mode_sweep --corner tt, commit $$(git rev-parse --short HEAD)"; \
 	$(PYTHON) doc/datasheet_plots.py test-mode-code $(TEST_MODE_CODE)/spec \
 	  "$$name, gain_cell and la_bias extracted" doc/test_mode_code.png
+
+# Bathtubs of the model over PRBS7 and PRBS15 at the three corners, from the bench model's runs:
+# doc/bathtubs.png and build/bathtubs/figures.txt
+BATHTUB_CORNERS := tt ss_hot ff_cold
+bathtubs: $(PACKAGES) layout
+	rm -rf build/bathtubs && mkdir -p build/bathtubs
+	for corner in $(BATHTUB_CORNERS); do \
+	  $(SIM) model --corner $$corner || exit 1; \
+	  cp -r $(RUNS).model/spec/model/$$corner build/bathtubs/$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.bathtubs doc/bathtubs.png build/bathtubs/figures.txt \
+	  $(foreach corner,$(BATHTUB_CORNERS),$(corner)=build/bathtubs/$(corner))
