@@ -42,7 +42,7 @@ signoff: $(PACKAGES) layout
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 # whole receiver at typical: PRBS7 eye, and its plot in build/eye_tt.png
 eye: $(PACKAGES) layout
