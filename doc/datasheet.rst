@@ -121,15 +121,21 @@ to 300 MHz and rises towards both ends of the band.
 .. image:: bathtubs.png
    :alt: BER bathtubs and sensitivity from the model
 
-BER bathtubs and the sensitivity at a BER of 1e-12, drawn by the Python model over long PRBS records
-(model). The figure comes with the model and is not made by ``make datasheet``.
+BER bathtubs and the sensitivity at a BER of 1e-12, drawn by the Python model over whole PRBS7 and PRBS15
+periods at tt, ss_hot and ff_cold, with the noise density of ``.noise`` and the model's ISI (model, its
+parameters fitted from the bench model's block runs with gain_cell and la_bias extracted; ``make bathtubs``
+at commit 22e1a41). The sensitivity over PRBS15 is 5.6, 5.4 and 5.7 uApp at tt, ss_hot and ff_cold, and
+the eye at 20 uApp is open over 0.85 UI or more at a BER of 1e-12. The figure is made by ``make bathtubs``,
+not by ``make datasheet``.
 
 .. image:: gain_cell_vs_pair.png
    :alt: Response of the gain cell beside the best resistively loaded pair
 
-Response of one active-feedback gain cell beside the best resistively loaded pair at the same current, which
-shows the gain-bandwidth that the feedback transconductor buys. The figure comes with the bench
-gbw_advantage and is not made by ``make datasheet``.
+Response of one active-feedback gain cell beside the best resistively loaded pair on the same tail current,
+at the same output level and with the same load, at tt (bench gbw_advantage, ``make gbw-plot`` at commit
+c6b9952, gain cell extracted, pairs on their schematic with 8 fF of wiring on each output). The cell's
+gain-bandwidth is 1.11 times the pair's at tt. The figure is made by ``make gbw-plot``, not by
+``make datasheet``.
 
 The curves of transimpedance and noise are made by ``make datasheet-curves`` from a named run folder
 (``DATASHEET_RUN`` and ``DATASHEET_NAME`` as above), and every plot prints the name of its run under it.
@@ -211,7 +217,8 @@ Layout
 The gain cell and its tail bias are drawn with gdstk (``layout/gain_cell.py``, ``make layout``). The limiting
 amplifier places the gain cell three times and the tail bias once. The areas are those of the GDS bounding
 boxes, from the drawn cells' run ``signoff run signoff/gain_cell.toml`` (figure gain_cell.area_um2) in the
-CI run of commit 4d2848a, and from ``make layout`` at commit fc210bf:
+CI run of commit 4d2848a, and from ``make layout`` at commit c6b9952, where Gm2 became 16/0.15 um within the
+same outline:
 
 =========  ================  ==========
 Cell       Size (um)         Area
@@ -230,7 +237,8 @@ Behaviour at the crossings
 --------------------------
 
 Beside the three corners the receiver was run once at the four crossings that the operating range allows
-(``make crossings``, outside CI, design notes, section Crossings). Every row still holds there. At low
+(``make crossings``, outside CI, design notes, section Crossings), with the gain cell's first Gm2
+(8/0.25 um), and they have not been rerun with the present one. Every row still held there. At low
 resistor values and 100 C the gain cells lose about 2.5 dB each, because their tails take a fixed current from
 IBIAS. The transimpedance then falls to 88.5 dBOhm and the chain no longer limits fully at 20 uApp. OUTP - OUTN
 reaches about 0.22 V at the eye centre against a static swing of 0.30 to 0.32 V a side, with every bit still
