@@ -72,10 +72,9 @@ TEST_EN falls was measured outside CI (design notes, section Acquisition): with 
 settles within 0.1 uA 6.0 us after power-up and 9.4 us after TEST_EN falls at tt (6.4 and 12.6 us at
 ss_hot), and the bits are right after 1.5 us and 2 ns.
 
-The receiver's run ends SIGNOFF OPEN: what is not built yet (the model, the controller's own bench and flow)
-stands in `signoff/pending`, which the test command prints. The design and its failures are in
-`doc/design_notes.rst`, the review findings in `doc/design_review.rst`, and the operating point of every
-transistor in `doc/operating_points.rst`.
+The IP as a user needs it (pins, conditions, every row at each corner, test mode, acquisition and the main
+curves) is in `doc/datasheet.rst`. The design and its failures are in `doc/design_notes.rst`, the review
+findings in `doc/design_review.rst`, and the operating point of every transistor in `doc/operating_points.rst`.
 
 ## Test mode
 
@@ -97,8 +96,9 @@ bench test_mode runs exactly these steps on the whole receiver, starting from no
 ## Use
 
 The project needs `signoff`, the sign-off command of this machine, together with ngspice 45, Icarus Verilog,
-Verilator, Yosys and the SKY130 PDK under `PDK_ROOT`. The pinned Python packages of `requirements.txt` are
-installed with pip by each of the two commands below, once for each change of that file.
+Verilator, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, and the SKY130 PDK under `PDK_ROOT`.
+The pinned Python packages of `requirements.txt` are installed with pip by each of the two commands below,
+once for each change of that file.
 
 Simulate the whole receiver at typical and write its eye plot to `build/eye_tt.png`:
 
@@ -115,4 +115,9 @@ stands on the pending list; `make test` fails on SIGNOFF FAIL or ERROR.
 Other targets: `make layout` draws the gain cell and its tail bias into `build/gds/` (also part of `make test`),
 `make layout-png` renders `doc/gain_cell_layout.png` from it, `make sizing` writes the gm/ID tables into
 `build/sizing/`, `make operating-points` rewrites `doc/operating_points.rst`, `make generated` rewrites the
-generated decks and the PRBS7 source.
+generated decks and the PRBS7 source. `make bathtubs` draws the model's bathtubs (`doc/bathtubs.png`),
+`make gbw-plot` the gain cell beside the best resistively loaded pair (`doc/gain_cell_vs_pair.png`),
+`make controller-bench` and `make controller-flow` run the controller's Icarus bench and its OpenROAD flow,
+`make test-mode-code` sweeps the test-mode reading against an injected offset, and `make datasheet-rows` and
+`make datasheet-curves` rewrite the datasheet's table and curves from a sign-off run (`make datasheet` does
+all three). `make crossings` runs the crossings of `benches/crossings.toml`.
