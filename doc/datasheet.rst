@@ -200,15 +200,15 @@ that settles in time. For example, a part that needs +3.3 uA at its input to bal
 
 Reading of the search against the part's open-loop offset at tt, over 41 offsets from -14 to +14 uA injected
 at the photodiode node (``make test-mode-code``: ``signoff sim benches/datasheet.toml test_mode_sweep
---corner tt`` at commit fc210bf, schematic with gain_cell and la_bias extracted, controller as its Verilator
+--corner tt`` at commit 4b81af9, schematic with gain_cell and la_bias extracted, controller as its Verilator
 model). The deck is the bench test_mode with one more current source, and the open-loop offset of each point
 comes from that bench's own DC sweep. The lower plot gives the reading minus the offset against the
 quantisation of plus and minus 0.25 uA and the specification's 1.5 uA.
 
 The error stays within 0.45 uA over the whole range, but it grows with the offset, because the DAC's step is
-slightly below its nominal 0.5 uA. An ideal search with a step of 0.4875 to 0.4925 uA returns the same code as
-the part at 37 to 39 of the 41 points, against 29 with a step of exactly 0.5 uA, so the step is about 2% small
-at tt. The DAC's own bench compares each unit with the DAC's reference current (0.22% at tt), so the rest lies
+slightly below its nominal 0.5 uA. In the same sweep at commit fc210bf, with the gain cell's first Gm2, an ideal
+search with a step of 0.4875 to 0.4925 uA returned the same code as the part at 37 to 39 of the 41 points,
+against 29 with a step of exactly 0.5 uA, so the step is about 2% small at tt. The DAC's own bench compares each unit with the DAC's reference current (0.22% at tt), so the rest lies
 between IBIAS and that reference, which we have not separated further. The sweep was run at tt only.
 
 Layout
