@@ -79,15 +79,15 @@ divides the output noise from 1 MHz to 2 GHz by the midband transimpedance.
 Power
 -----
 
-The bench eye of the sign-off run of commit fc210bf (schematic with gain_cell and la_bias extracted) printed
+The bench eye of the CI run of commit 6b90100 (schematic with gain_cell and la_bias extracted) printed
 the mean supply power while receiving PRBS7 at 20 uApp:
 
 =========  =========  ================
 Corner     Power      Supply current
 =========  =========  ================
-tt         13.1 mW    7.26 mA
-ss_hot     12.4 mW    7.27 mA
-ff_cold    14.1 mW    7.45 mA
+tt         13.1 mW    7.28 mA
+ss_hot     12.5 mW    7.29 mA
+ff_cold    14.1 mW    7.47 mA
 =========  =========  ================
 
 Only the value at tt is a row of the specification (at most 30 mW).
@@ -99,7 +99,7 @@ Main curves
    :alt: Differential transimpedance against frequency at tt, ss_hot and ff_cold
 
 Differential transimpedance against frequency with the offset loop closed at the 10 uA mean, at tt, ss_hot
-and ff_cold (bench ac of the sign-off run of commit fc210bf, schematic with gain_cell and la_bias extracted).
+and ff_cold (bench ac of the CI run of commit 6b90100, schematic with gain_cell and la_bias extracted).
 The lower corner is the offset loop's crossing and the upper one the chain's bandwidth. The dashed line is
 the specification's 80 dBOhm.
 
@@ -107,15 +107,15 @@ the specification's 80 dBOhm.
    :alt: Eye of OUTP - OUTN at tt
 
 Eye of OUTP - OUTN at tt, two PRBS7 periods at 1 Gb/s and 20 uApp folded after the latency found by
-correlation (bench eye of the CI run of commit 4d2848a, schematic with gain_cell and la_bias extracted,
-``python3 -m dowel.eyeplot``). The circuits and benches have not changed since that commit.
+correlation (bench eye of the CI run of commit 6b90100, schematic with gain_cell and la_bias extracted,
+``python3 -m dowel.eyeplot``).
 
 .. image:: input_noise.png
    :alt: Input-referred noise density against frequency at tt and ss_hot
 
 Input-referred noise density, the output noise density of ``.noise`` over the magnitude of the
-transimpedance at each frequency, from 1 MHz to 2 GHz at tt and ss_hot (bench noise of the sign-off run of
-commit fc210bf, schematic with gain_cell and la_bias extracted). The density is near 6.5 pA/rtHz from 100
+transimpedance at each frequency, from 1 MHz to 2 GHz at tt and ss_hot (bench noise of the CI run of
+commit 6b90100, schematic with gain_cell and la_bias extracted). The density is near 6.5 pA/rtHz from 100
 to 300 MHz and rises towards both ends of the band.
 
 .. image:: bathtubs.png
@@ -147,7 +147,8 @@ Acquisition
 The offset loop needs no calibration, but it takes some microseconds to settle after the supply comes up and
 after TEST_EN falls. The figures below come from the benches acquisition_power_up and acquisition_test_en, run
 outside CI with ``signoff sim signoff/receiver.toml acquisition_power_up acquisition_test_en --corner
-tt,ss_hot`` on the nominal part (schematic with gain_cell and la_bias extracted). Both run the whole receiver
+tt,ss_hot`` on the nominal part (schematic with gain_cell and la_bias extracted), at commit 4d2848a with the
+gain cell's first Gm2 (8/0.25 um). They have not been rerun with the present cell. Both run the whole receiver
 for 25 us with PRBS7 at 20 uApp. The first ramps the supply from 0 in 1 us with every capacitor empty, and the
 second starts in test mode and lowers TEST_EN at 10 ns. Bits are settled from the first bit after which none
 is wrong, and the offset is settled once the mean output of every later pattern period stays within 0.1 uA of

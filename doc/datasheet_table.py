@@ -18,6 +18,7 @@ EXPECTED_ROWS = {
     "gbw_advantage": ("gbw_advantage", "gain cell against the best resistively loaded pair"),
 }
 MODEL_BENCH = "model"
+LOGIC_SOURCES = {"controller": "RTL in Icarus", "controller_flow": "routed controller, OpenROAD on sky130hd"}
 NOT_BUILT = "not built"
 
 
@@ -293,11 +294,16 @@ def source_cell(row):
         return ""
     if row.bench == MODEL_BENCH:
         return "model"
+    if row.bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[row.bench]
     netlists = []
     for _, _, _, netlist in row.values:
         if netlist not in netlists:
             netlists.append(netlist)
     source = " and ".join(netlists)
+    # signoff says configured for a deck that instances its cells beside its own devices
+    if source == "configured":
+        source = "schematic"
     if source == "schematic" and row.extracted:
         source += f" with {' and '.join(row.extracted)} extracted"
     return source

@@ -100,8 +100,8 @@ name; "every corner" means tt, ss_hot and ff_cold.
        the bench loop_under_data measured 7.4% of the gain left under limited data at tt, which leaves the
        new loop a gain near 20 there.
      - Bench loop_under_data (outside CI, ``signoff sim signoff/receiver.toml loop_under_data``); rows
-       loop_range, offset and offset_loop_stability. A run that starts from the loop's settled state under
-       data is not built.
+       loop_range, offset, offset_under_data and offset_loop_stability. The benches acquisition_power_up and
+       acquisition_test_en (outside CI) run the loop under data until it has settled.
    * - R2
      - Level-shift mismatch has no budget, and at 2% between sides it pushes the open-loop offset past the
        DAC's range on about 2% of parts.

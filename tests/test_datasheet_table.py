@@ -220,3 +220,18 @@ def test_command_exits_non_zero_and_writes_nothing(tmp_path):
     assert done.returncode != 0
     assert "missing" in done.stderr
     assert not output.exists()
+
+
+def source_of(bench, netlists, extracted=()):
+    row = TABLE.Row({"name": "row", "figure": f"{bench}.figure", "min": 0})
+    row.values = [("tt", None, 1.0, netlist) for netlist in netlists]
+    row.extracted = list(extracted)
+    return TABLE.source_cell(row)
+
+
+def test_sources_of_logic_and_configured_benches():
+    assert source_of("controller", ["configured"]) == "RTL in Icarus"
+    assert source_of("controller_flow", ["configured"]) == "routed controller, OpenROAD on sky130hd"
+    assert source_of("gbw_advantage", ["configured"], ["gain_cell"]) == "schematic with gain_cell extracted"
+    assert source_of("ac", ["schematic"]) == "schematic"
+    assert source_of("model", ["schematic"], ["gain_cell"]) == "model"
