@@ -108,8 +108,8 @@ name; "every corner" means tt, ss_hot and ff_cold.
      - serious
      - Level shift budgeted at 2.8 mV between sides at 1 sigma (0.4% of the plan's 0.7 V); 40/4 um pfets and
        1.41/86 um resistors.
-     - Rows level_shift_match (30 seeds, sigma; 2.5 mV at tt) and open_loop_offset (3 sigma from -5.0 to
-       +4.7 uA at tt).
+     - Rows level_shift_match (30 seeds, sigma; 2.5 mV at tt) and open_loop_offset (3 sigma from -6.1 to
+       +6.5 uA at tt, CI run of 6b90100).
    * - R3
      - The offset loop nulls its own offset at the outputs, and under limited data the mean output moves only
        7.5 mV per uA of input offset. Over 30 seeds the loop left 19.9 mV mean and 14.9 mV sigma of
@@ -121,7 +121,8 @@ name; "every corner" means tt, ss_hot and ff_cold.
        divider. A folded cascode keeps the pair's drains balanced, and a long mirror feeds the integrator.
        Budget 1.3 mV at 1 sigma at the outputs, measured 2.08 mV sigma and 0.33 mV mean (design notes,
        section Offset budget under data).
-     - Row offset_under_data (30 seeds at tt, 3 sigma from -0.68 to +0.76 uA); row offset.
+     - Row offset_under_data (30 seeds at tt, 3 sigma from -0.55 to +0.70 uA in the CI run of 6b90100); row
+       offset.
    * - R4
      - The level shift's bypass leaves about 7% of each DAC step to arrive through its resistor with a 22 ns
        time constant (28 ns at ss_hot), and at 50 MHz the first decision comes 10 ns after the 16 uA step of
@@ -132,7 +133,7 @@ name; "every corner" means tt, ss_hot and ff_cold.
        README and the test_mode bench. A shorter level-shift time constant was weighed and left out, because
        the matching or the TIA's bandwidth fails first (design notes, section Settling and the test clock).
        The controller's reset and sequence are those of DR6. Seed 4 now reads -1.
-     - Row test_settling (every decision of the real search within 0.1 uA of settled, every corner; 0.027 uA
+     - Row test_settling (every decision of the real search within 0.1 uA of settled, every corner; 0.028 uA
        at ss_hot); rows test_code, test_code_mismatch and test_code_corners; bench dac_step.
    * - R5
      - The search bench ran the DAC, latch and controller on a stand-in receiver of ideal sources, against the
