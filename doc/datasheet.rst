@@ -238,9 +238,9 @@ Behaviour at the crossings
 --------------------------
 
 Beside the three corners the receiver was run once at the four crossings that the operating range allows
-(``make crossings``, outside CI, design notes, section Crossings), with the gain cell's first Gm2
-(8/0.25 um), and they have not been rerun with the present one. Every row still held there. At low
-resistor values and 100 C the gain cells lose about 2.5 dB each, because their tails take a fixed current from
-IBIAS. The transimpedance then falls to 88.5 dBOhm and the chain no longer limits fully at 20 uApp. OUTP - OUTN
-reaches about 0.22 V at the eye centre against a static swing of 0.30 to 0.32 V a side, with every bit still
+(``make crossings`` at commit 4c4b5cb, outside CI, schematic with gain_cell and la_bias extracted; design
+notes, section Crossings). Every row of the specification that those benches carry still holds there. At low
+resistor values and 100 C the gain cells lose about 2 dB each, because their tails take a fixed current from
+IBIAS. The transimpedance then falls to 93.7 dBOhm and the chain no longer limits fully at 20 uApp. OUTP - OUTN
+reaches at least 0.29 V at the eye centre against a static swing of 0.32 to 0.34 V a side, with every bit still
 right. A CDR that needs a fixed input swing should take this into account.

@@ -185,4 +185,5 @@ name; "every corner" means tt, ss_hot and ff_cold.
        gain rose by 1.4 dB and its bandwidth by 13% (design notes, section Gain-bandwidth against a
        resistively loaded pair).
      - Row gbw_advantage (every corner, extracted; 1.11, 1.10 and 1.05 at tt, ss_hot and ff_cold);
-       tests/test_gbw_advantage.py.
+       tests/test_gbw_advantage.py. At the hot crossings with low resistors, outside the sign-off corners, the
+       ratio is 0.89 and 0.82 (``make crossings``, design notes, section Crossings).
