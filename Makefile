@@ -83,7 +83,7 @@ gbw-plot: $(PACKAGES) layout
 # each block's shortest bench, and the receiver's rows, once at the crossings of benches/crossings.toml
 CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
 crossings: layout cosim
-	signoff sim benches/crossings.toml cell latch dac op loop_range stability ac test_mode eye \
+	signoff sim benches/crossings.toml cell latch dac op loop_range stability ac test_mode eye gbw_advantage model \
 	  --corner $(CROSSINGS) --samples 0
 	signoff sim benches/crossings.toml limiter cell_op --corner $(CROSSINGS) --schematic
 
