@@ -78,10 +78,10 @@ contact fails LVS as it must, and the run ends SIGNOFF PASS. The gain cell cover
 
 The eye above is the tt run of the bench eye in the same sign-off run (extracted): two PRBS7 periods at
 1 Gb/s and 20 uApp, folded after the latency found by correlation. Acquisition after power-up and after
-TEST_EN falls was measured outside CI with the gain cell's first Gm2 (8/0.25 um) and not rerun since
-(design notes, section Acquisition): with data flowing, the offset settled within 0.1 uA 6.0 us after
-power-up and 9.4 us after TEST_EN falls at tt (6.4 and 12.6 us at ss_hot), and the bits were right after
-1.5 us and 2 ns.
+TEST_EN falls was measured outside CI, at tt with the present cell (design notes, section Acquisition): with
+data flowing, the offset settles within 0.1 uA 6.2 us after power-up and 12.4 us after TEST_EN falls, and the
+bits are right after 1.5 us and 2 ns. With the gain cell's first Gm2 the same runs gave 6.0 and 9.4 us at tt,
+and 6.4 and 12.6 us at ss_hot, which has not been rerun.
 
 The IP as a user needs it (pins, conditions, every row at each corner, test mode, acquisition and the main
 curves) is in `doc/datasheet.rst`. The design and its failures are in `doc/design_notes.rst`, the review
