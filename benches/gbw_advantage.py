@@ -11,6 +11,7 @@ import numpy as np
 
 from benches.limiter_figures import emit, read_values, response, run_folder, value
 from dowel.measure import MeasureError
+from dowel.ngspice import PREAMBLE
 from dowel.wrdata import DataError, read_table
 
 # pair widths (um, 2 um fingers) and load resistor lengths (um, res_high_po 1.41 um wide)
@@ -94,12 +95,7 @@ def deck_text():
     lines += [
         "",
         ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "* a failed operating point must stop the run, not fall back to a transient one",
-        "optran 1 1 1 0 1n 0",
+        *PREAMBLE,
         "save " + " ".join(saves),
         "",
         "* every stage driven at the cell's own output level, as cells 2 and 3 are",

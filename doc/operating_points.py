@@ -11,11 +11,14 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from dowel.ngspice import SimulationError, run_deck  # noqa: E402
+
 KIT = {
     "sky130_fd_pr__nfet_01v8": "nfet",
     "sky130_fd_pr__pfet_01v8": "pfet",
@@ -145,25 +148,16 @@ def read_point(folder):
     return rows
 
 
-# ngspice goes on after these, so the log is read for them
-LOG_FAILURES = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted|Transient op finished|"
-                          r"no such vector|Unable to open", re.MULTILINE)
-
-
 def bench():
     folder, header, netlist = (os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
     if not (folder and header and netlist):
         raise SystemExit("operating points: SIGNOFF_DIR, SIGNOFF_HEADER or SIGNOFF_NETLIST is unset; run the bench op through signoff")
     found = list(devices(bench_cells(Path(netlist).read_text())))
     write_devices(folder, found)
-    (Path(folder) / "op.sp").write_text(deck(found, header, netlist))
-    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / "op.log").write_text(log)
-    failure = LOG_FAILURES.search(log)
-    if done.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {done.returncode}"
-        raise SystemExit(f"operating points: ngspice failed ({reason}); see {folder}/op.log")
+    try:
+        run_deck(folder, "op", deck(found, header, netlist))
+    except SimulationError as error:
+        raise SystemExit(f"operating points: {error}") from None
     table(folder)
 
 

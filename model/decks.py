@@ -1,8 +1,8 @@
 """Decks of the model bench, written at run time around the header and netlist that signoff gives."""
 
-import re
-import subprocess
 from pathlib import Path
+
+from dowel.ngspice import PREAMBLE, SimulationError, run_deck as run  # noqa: F401 (the bench's entry points)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,20 +17,6 @@ MAIN_SINK = "34u"
 
 # Differential input of the first cell for the limiting operating points, far beyond its linear range
 LIMIT_DRIVE = 0.3
-
-PREAMBLE = [
-    "set num_threads=1",
-    "set wr_singlescale",
-    "set wr_vecnames",
-    "option numdgt=7",
-    "* a failed operating point must stop the run, not fall back to a transient one",
-    "optran 1 1 1 0 1n 0",
-]
-
-
-class SimulationError(Exception):
-    pass
-
 
 def cell_node(cell, net):
     return f"xla.xcell{cell}.{net}"
@@ -208,20 +194,3 @@ def receiver_deck(header, netlist):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-# ngspice goes on after these, so the log is read for them
-LOG_FAILURES = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted|Transient op finished|"
-                          r"no such vector|Unable to open|singular matrix|iteration limit reached", re.MULTILINE)
-
-
-def run(folder, name, text):
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failure = LOG_FAILURES.search(log)
-    if done.returncode != 0 or failure:
-        reason = failure.group(0).strip() if failure else f"exit status {done.returncode}"
-        raise SimulationError(f"ngspice failed on {name}.sp ({reason}); see {folder}/{name}.log")
