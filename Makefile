@@ -67,13 +67,14 @@ operating-points:
 	$(PYTHON) doc/operating_points.py rst "Typical (tt, 1.8 V, 27 C)" build/op/tt \
 	  "Slow-cold crossing (ss, 1.71 V, 0 C)" build/op/ss_cold
 
-# GDS of the drawn cells (gain cell and tail bias) in build/gds/
+# GDS of the drawn limiting amplifier in build/gds/: the gain cell, the tail bias and the assembly
 layout: $(PACKAGES)
-	$(PYTHON) layout/gain_cell.py build/gds
+	$(PYTHON) layout/limiting_amp.py build/gds
 
-# plot of the drawn gain cell for the design notes
+# plots of the drawn gain cell and limiting amplifier for the design notes
 layout-png: layout
 	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/gain_cell.gds -rd png=doc/gain_cell_layout.png
+	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/limiting_amp.gds -rd png=doc/limiting_amp_layout.png
 
 # the gain cell's response beside the best resistively loaded pair at tt, doc/gain_cell_vs_pair.png
 gbw-plot: $(PACKAGES) layout

@@ -3,7 +3,7 @@ Gain cell loaded by the next cell: saturation margins and tail current, on the s
 vdd vdd 0 {vdd}
 
 * Bias
-iref vdd iref dc 20u
+iref vdd iref dc 120u
 rref vdd iref 10meg
 xbias iref vtail vdd 0 la_bias
 

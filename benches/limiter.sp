@@ -5,7 +5,7 @@ Limiting amplifier and CML buffer: small-signal gain and bandwidth, limiting at 
 vdd vdd 0 {vdd}
 
 * Bias currents, as from the bias block
-ila vdd ila dc 20u
+ila vdd ila dc 120u
 rla vdd ila 10meg
 icml vdd icml dc 20u
 rcml vdd icml 10meg

@@ -17,7 +17,16 @@ xmp1 VBPLS VBPLS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 nf=8 ad=5.8 as=5.8 pd=
 
 * current outputs, gm/ID 8 at L = 1, 20 uA each
 xmp2 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
-xmp3 ILA pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+
+* limiting amplifier, six units for its six reference diodes (120 uA)
+xmp3a ILA pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xmp3b ILA pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xmp3c ILA pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xmp3d ILA pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xmp3e ILA pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+xmp3f ILA pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
+
+* other blocks
 xmp4 ICML pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
 xmp5 IDAC pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16
 xmp6 ILOOP pgate VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16

@@ -12,9 +12,10 @@
 * With ro at tt, Gm1 R1 = 3.1, Gm2 R2 = 2.7 and Gmf R1 = 0.43, so Gm2 Gmf R1 R2 = 1.15 and zeta = 0.68.
 * Gm2 drives the next cell's 56 fF, so Gm2 / C2 sets the gain-bandwidth, and Gm2 is short and wide for it.
 *
-* The cell is drawn (layout/gain_cell.py), so its wiring capacitance comes from extraction. Fingers and
+* The cell is drawn (layout/limiting_amp.py), so its wiring capacitance comes from extraction. Fingers and
 * junction areas are the drawing's: each drain strip feeds two fingers of one device, each pair is
-* common-centroid (ABBA), and every tail finger is one 3/0.5 um unit.
+* common-centroid, and every tail finger is one 3/0.5 um unit. Two of those units are the diodes that
+* the current into VTAIL sets, in the middle of the tail array, so each cell holds its own reference.
 
 .subckt gain_cell INP INN OUTP OUTN VTAIL VDD VSS
 
@@ -32,6 +33,9 @@ xt2 tail2 VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=0.5 nf=18 ad=7.83 as=7.83
 xmfp n1p OUTP tailf VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=4 ad=0.3625 as=0.3625 pd=3.66 ps=3.66   $ 60 uA, gm/ID 6; long for match, wide linear range so damping holds at large swing
 xmfn n1m OUTN tailf VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=4 ad=0.3625 as=0.3625 pd=3.66 ps=3.66
 xtf tailf VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=6 ad=2.61 as=2.61 pd=19.74 ps=19.74   $ 6 units, 120 uA
+
+* Reference, 40 uA of the current into VTAIL
+xd VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=2 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ 2 units, gm/ID 11, 0.15 V VDSAT
 
 * Loads
 xr1p VDD n1p VSS sky130_fd_pr__res_high_po w=2.85 l=10.5   $ R1 1.34 kOhm, wide for 0.5% match

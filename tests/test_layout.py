@@ -1,3 +1,5 @@
+import importlib.util
+import re
 import shutil
 import subprocess
 import sys
@@ -7,10 +9,22 @@ import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPT = ROOT / "layout" / "gain_cell.py"
+SCRIPT = ROOT / "layout" / "limiting_amp.py"
 PORTS = {"gain_cell": {"INP", "INN", "OUTP", "OUTN", "VTAIL", "VDD", "VSS"},
-         "la_bias": {"IREF", "VTAIL", "VDD", "VSS"}}
+         "la_bias": {"IREF", "VTAIL", "VDD", "VSS"},
+         "limiting_amp": {"INP", "INN", "OUTP", "OUTN", "IREF", "VDD", "VSS"}}
 LICON = (66, 44)
+MET2 = (69, 20)
+
+
+def load_script(path=SCRIPT):
+    spec = importlib.util.spec_from_file_location("layout_script", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+LAYOUT = load_script()
 
 
 def draw(script, folder):
@@ -42,9 +56,104 @@ def test_every_port_is_labelled_on_its_metal(cells, name):
 
 @pytest.mark.parametrize("name", sorted(PORTS))
 def test_shapes_lie_on_the_5_nm_grid(cells, name):
-    for polygon in cells[name].polygons:
+    for polygon in cells[name].copy(f"{name}_flat").flatten().polygons:
         steps = polygon.points / 0.005
         assert abs(steps - steps.round()).max() < 1e-6
+
+
+def test_limiter_places_three_gain_cells_and_the_bias(cells):
+    placed = [reference.cell.name for reference in cells["limiting_amp"].references]
+    assert sorted(placed) == ["gain_cell"] * 3 + ["la_bias"]
+    origins = sorted(reference.origin[0] for reference in cells["limiting_amp"].references
+                     if reference.cell.name == "gain_cell")
+    assert origins[1] - origins[0] == pytest.approx(origins[2] - origins[1])
+
+
+def test_stage_routes_are_equal_on_both_sides(cells):
+    cell, plan = LAYOUT.gain_cell()
+    # each input track leaves the cell at the height where the previous cell's output track arrives
+    for net, y in (("INP", plan.track_p), ("OUTP", plan.track_p), ("INN", plan.track_n), ("OUTN", plan.track_n)):
+        assert any(label.text == net and label.origin[1] == pytest.approx(y) for label in cell.labels)
+    assert plan.track_p != plan.track_n
+    # the links between cells: one met2 box a side in each gap, of one length
+    gaps = []
+    for polygon in cells["limiting_amp"].polygons:
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        for y in (plan.track_p, plan.track_n):
+            if (polygon.layer, polygon.datatype) == MET2 and y0 < y < y1 and x0 > 0 and x1 - x0 == pytest.approx(LAYOUT.GAP):
+                gaps.append((round(x0, 3), round(y, 3), round(x1 - x0, 3)))
+    assert len(gaps) == 4
+    assert len({length for _, _, length in gaps}) == 1
+    assert sorted({x for x, _, _ in gaps}) == sorted({round(plan.width + index * (plan.width + LAYOUT.GAP), 3)
+                                                      for index in range(2)})
+
+
+def schematic_devices():
+    devices = {}
+    for line in (ROOT / "circuits" / "gain_cell.sp").read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].startswith("x") and "sky130_fd_pr__nfet_01v8" in words:
+            values = dict(word.split("=") for word in words if "=" in word)
+            devices[words[0]] = (float(values["w"]), float(values["l"]), int(values["nf"]))
+    return devices
+
+
+def test_device_table_matches_the_schematic():
+    devices = schematic_devices()
+    for name, prefix in (("Gm1", "xm1"), ("Gm2", "xm2"), ("Gmf", "xmf")):
+        pair = LAYOUT.PAIRS[name]
+        for side in "pn":
+            assert devices[prefix + side] == pytest.approx((pair["finger"] * pair["fingers"], pair["length"], pair["fingers"]))
+    width, length = LAYOUT.TAIL_UNIT
+    for tail, device in (("tail1", "xt1"), ("tail2", "xt2"), ("tailf", "xtf")):
+        units = LAYOUT.TAIL_UNITS[tail]
+        assert devices[device] == pytest.approx((width * units, length, units))
+    assert devices["xd"] == pytest.approx((width * LAYOUT.REFERENCE_UNITS, length, LAYOUT.REFERENCE_UNITS))
+
+
+def test_tail_order_centres_each_tail_on_the_reference():
+    order = LAYOUT.tail_order({"tail1": 8, "tail2": 9, "tailf": 3}, "ref")
+    assert len(order) == 21 and order[10] == "ref" and order.count("ref") == 1
+    assert [order.count(net) for net in ("tail1", "tail2", "tailf")] == [8, 9, 3]
+    # the odd strips of tail2 and tailf stand next to the reference, one each side
+    assert order[9] == "tail2" and order[11] == "tailf"
+    assert order[:9] == order[12:][::-1]
+    assert LAYOUT.centroid(order, "tail1") == pytest.approx(0)
+    assert LAYOUT.centroid(order, "tail2") == pytest.approx(-1 / 9)
+    assert LAYOUT.centroid(order, "tailf") == pytest.approx(1 / 3)
+    # tails spread over the distances: no tail holds both ends of a side's run
+    assert order[12] != order[20]
+
+
+def test_tail_order_swaps_with_the_counts():
+    order = LAYOUT.tail_order({"a": 3, "b": 6, "c": 1}, "ref")
+    assert order[4] == "a" and order[6] == "c"
+    assert LAYOUT.centroid(order, "a") == pytest.approx(-1 / 3)
+    assert LAYOUT.centroid(order, "c") == pytest.approx(1)
+    assert LAYOUT.centroid(order, "b") == pytest.approx(0)
+    with pytest.raises(AssertionError, match="mirror"):
+        LAYOUT.tail_order({"a": 3, "b": 4}, "ref")
+
+
+def test_pair_gates_put_the_dummies_at_both_ends():
+    drains = ["x", "y", "y", "x"]
+    gates = LAYOUT.pair_gates(drains, {"x": "gx", "y": "gy"}, {"x": "bottom", "y": "top"}, 2)
+    assert gates[:2] == [("bottom", 0), ("bottom", 1)]
+    assert gates[-2:] == [("top", 11), ("top", 12)]
+    assert gates[2:-2] == [("bottom", "gx")] * 2 + [("top", "gy")] * 4 + [("bottom", "gx")] * 2
+    strips = LAYOUT.pair_strips(drains, "s", 2)
+    assert len(strips) == len(gates) + 1
+    assert strips[:3] == ["s"] * 3 and strips[3] == "x" and strips[-3:] == ["s"] * 3
+
+
+@pytest.mark.parametrize("name", ["Gm1", "Gm2"])
+def test_long_patterns_balance_both_sides_about_the_middle(name):
+    pattern = LAYOUT.PAIRS[name]["pattern"]
+    middle = (len(pattern) - 1) / 2
+    distances = {letter: sorted(abs(index - middle) for index, found in enumerate(pattern) if found == letter)
+                 for letter in "AB"}
+    assert distances["A"] == distances["B"]
+    assert pattern[0] != pattern[-1]
 
 
 def test_fault_patch_drops_one_gate_contact(tmp_path, cells):
@@ -52,8 +161,11 @@ def test_fault_patch_drops_one_gate_contact(tmp_path, cells):
     (copy / "layout").mkdir(parents=True)
     shutil.copy(SCRIPT, copy / "layout")
     patch = ROOT / "tests" / "faults" / "gain_cell_contact.patch"
+    text = patch.read_text()
+    assert text.startswith("This is a deliberate test bug")
+    assert re.search(r"^\+\+\+ b/layout/limiting_amp\.py", text, re.M)
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], check=True, cwd=copy)
-    broken = draw(copy / "layout" / "gain_cell.py", tmp_path / "gds")
+    broken = draw(copy / "layout" / "limiting_amp.py", tmp_path / "gds")
 
     def contacts(cell):
         return sorted(tuple(map(tuple, polygon.points.round(3).tolist())) for polygon in cell.polygons
@@ -62,3 +174,8 @@ def test_fault_patch_drops_one_gate_contact(tmp_path, cells):
     assert contacts(broken["la_bias"]) == contacts(cells["la_bias"])
     missing = set(contacts(cells["gain_cell"])) - set(contacts(broken["gain_cell"]))
     assert len(missing) == 1 and len(contacts(broken["gain_cell"])) == len(contacts(cells["gain_cell"])) - 1
+    # the contact is one of the input pair's upper (INN) gate heads
+    (corner, *_), = missing
+    cell, _ = LAYOUT.gain_cell()
+    inn = next(label for label in cell.labels if label.text == "INN")
+    assert corner[1] < inn.origin[1] < corner[1] + 0.5
