@@ -18,14 +18,21 @@ MAIN_SINK = "34u"
 # Differential input of the first cell for the limiting operating points, far beyond its linear range
 LIMIT_DRIVE = 0.3
 
-def cell_node(cell, net):
-    return f"xla.xcell{cell}.{net}"
+def cell_node(cell, net, flat=False):
+    # In a limiter extracted whole, the first cell's n1p is the net xcell1_n1p of one flat subcircuit.
+    return f"xla.xcell{cell}_{net}" if flat else f"xla.xcell{cell}.{net}"
 
 
-def cell_ports(cell):
+def flat_limiter(netlist):
+    """Whether the netlist that signoff gives holds the limiting amplifier extracted whole."""
+    path = Path(netlist)
+    return path.exists() and "* limiting_amp, extracted by Magic" in path.read_text()
+
+
+def cell_ports(cell, flat=False):
     inputs = {1: ("lad", "lsm"), 2: ("xla.stage1p", "xla.stage1n"), 3: ("xla.stage2p", "xla.stage2n")}[cell]
     outputs = {1: ("xla.stage1p", "xla.stage1n"), 2: ("xla.stage2p", "xla.stage2n"), 3: ("lap", "lan")}[cell]
-    return inputs, (cell_node(cell, "n1p"), cell_node(cell, "n1m")), outputs
+    return inputs, (cell_node(cell, "n1p", flat), cell_node(cell, "n1m", flat)), outputs
 
 
 def differential(pair):
@@ -37,6 +44,7 @@ def includes(header, netlist):
 
 
 def chain_deck(header, netlist):
+    flat = flat_limiter(netlist)
     lines = ["* Signal path in place, without the offset loop, written by model/decks.py"]
     lines += includes(header, netlist)
     lines += [
@@ -86,7 +94,7 @@ def chain_deck(header, netlist):
         "* differential current into node 1 and node 2 of each cell",
     ]
     for cell in CELLS:
-        _, node1, node2 = cell_ports(cell)
+        _, node1, node2 = cell_ports(cell, flat)
         for node, (plus, minus) in (("n1", node1), ("n2", node2)):
             lines.append(f"i{node}p{cell} 0 {plus} dc 0 ac 0")
             lines.append(f"i{node}n{cell} {minus} 0 dc 0 ac 0")
@@ -100,29 +108,29 @@ def chain_deck(header, netlist):
         "let levels[3] = v(tiam)",
         "print levels > levels.txt",
     ]
-    lines += [f"save {' '.join(saved_nodes())}", f"ac {SWEEP}"]
-    lines += signal_lets()
+    lines += [f"save {' '.join(saved_nodes(flat))}", f"ac {SWEEP}"]
+    lines += signal_lets(flat)
     lines.append(f"wrdata signal.dat {' '.join(signal_vectors())}")
     lines.append("alter ipd acmag=0")
     for cell in CELLS:
         for node in ("n1", "n2"):
             lines += [f"alter i{node}p{cell} acmag=0.5", f"alter i{node}n{cell} acmag=0.5", f"ac {SWEEP}"]
-            lines += [f"let v1 = {differential(cell_ports(cell)[1])}", f"let v2 = {differential(cell_ports(cell)[2])}"]
+            lines += [f"let v1 = {differential(cell_ports(cell, flat)[1])}", f"let v2 = {differential(cell_ports(cell, flat)[2])}"]
             lines.append(f"wrdata inject_{node}_{cell}.dat v1 v2")
             lines += [f"alter i{node}p{cell} acmag=0", f"alter i{node}n{cell} acmag=0"]
     for sign, name in ((1, "plus"), (-1, "minus")):
         lines += [f"alter vdrive dc={sign * LIMIT_DRIVE}", "op", "let swing = vector(4)"]
         for index, cell in enumerate(CELLS):
-            lines.append(f"let swing[{index}] = {differential(cell_ports(cell)[2])}")
+            lines.append(f"let swing[{index}] = {differential(cell_ports(cell, flat)[2])}")
         lines += ["let swing[3] = v(outp) - v(outn)", f"print swing > limit_{name}.txt"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def saved_nodes():
+def saved_nodes(flat=False):
     nodes = ["in", "tiam", "lsm", "lad", "lap", "lan", "outp", "outn"]
     for cell in CELLS:
-        for pair in cell_ports(cell):
+        for pair in cell_ports(cell, flat):
             nodes += list(pair)
     return [f"v({node})" for node in dict.fromkeys(nodes)]
 
@@ -134,10 +142,10 @@ def signal_vectors():
     return vectors + ["v_out"]
 
 
-def signal_lets():
+def signal_lets(flat=False):
     lines = ["let v_in = v(in)", "let v_tia = v(tiam)", "let v_ls = v(lsm)"]
     for cell in CELLS:
-        ports = cell_ports(cell)
+        ports = cell_ports(cell, flat)
         lines += [f"let vin{cell} = {differential(ports[0])}", f"let v1_{cell} = {differential(ports[1])}",
                   f"let v2_{cell} = {differential(ports[2])}"]
     return lines + ["let v_out = v(outp) - v(outn)"]

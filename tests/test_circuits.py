@@ -9,7 +9,9 @@ KIT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_
 MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 PARENTS = {"limiting_amp", "receiver"}
 # blocks drawn in layout/, whose wiring capacitance comes from extraction
-DRAWN = {"gain_cell", "la_bias"}
+DRAWN = {"gain_cell", "la_bias", "limiting_amp"}
+# configurations of kind analog that check the drawn blocks
+DRAWN_CONFIGS = ["gain_cell", "limiting_amp"]
 FILES = sorted((ROOT / "circuits").glob("*.sp"))
 
 
@@ -81,8 +83,10 @@ def test_drawn_cells_have_no_wire_loads(cell):
 
 def test_drawn_cells_are_simulated_extracted():
     receiver = tomllib.loads((ROOT / "signoff" / "receiver.toml").read_text())
-    drawn = tomllib.loads((ROOT / "signoff" / "gain_cell.toml").read_text())
-    assert set(drawn["library"]["cells"]) == DRAWN
+    checked = set()
+    for name in DRAWN_CONFIGS:
+        checked |= set(tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())["library"]["cells"])
+    assert checked == DRAWN
     layouts = {entry["name"]: entry.get("layout", "") for entry in receiver.get("cell", [])}
     for cell in DRAWN:
         assert layouts.get(cell), f"{cell} has no layout key in signoff/receiver.toml"
