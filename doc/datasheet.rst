@@ -185,7 +185,7 @@ Step  Pins
 2     Release RST_N 10 ns or more later, with TCK still low.
 3     Give 14 TCK periods of 200 ns, the first rising edge 120 ns or more after RST_N.
 4     Sample SDO on the falling edges after rising edges 8 to 13, MSB first, as the signed code c.
-5     Check that DONE is high after edge 13.
+5     Check that DONE is high after edge 13. A part whose DONE is low fails, whatever SDO gave.
 6     Lower TEST_EN to return to normal operation (see Acquisition).
 ====  ======================================================================================================
 
@@ -196,7 +196,9 @@ differential input current, from -16 to +15.5 uA.
 The offset is read as 0.5 (c + 0.5) uA, referred to the photocurrent. It is the input current at which OUTP
 and OUTN cross with the DAC at mid code, and it is read to within a quarter of a step (0.25 uA) for a part
 that settles in time. For example, a part that needs +3.3 uA at its input to balance returns c = 6 and reads
-3.25 uA. A search that did not run reads c = -32, as does a part whose offset lies below -15.5 uA.
+3.25 uA. A part whose offset lies below -15.5 uA reads c = -32. A search that did not run (TEST_EN never
+raised, or RST_N held low through the clocks) leaves SDO low, which reads c = 0 as from a good part, so the
+check of DONE in step 5 is part of the reading.
 
 .. image:: test_mode_code.png
    :alt: Test-mode reading against the open-loop offset at tt

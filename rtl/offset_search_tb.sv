@@ -224,6 +224,25 @@ module offset_search_tb;
       fail($sformatf("code %0d reads %0d nA against a balance at %0d nA", want, error_na - offset_na, -offset_na));
   endtask
 
+  // A search that never runs: TEST_EN never raised, or RST_N held low through the tester's clocks. SDO
+  // stays low, so the tester reads c = 0 as from a good part, and only DONE low tells the two apart.
+  task automatic dead_search(logic hold_reset);
+    cases++;
+    offset_na = 3000;
+    garbage_on_comp = 1'b0;
+    enter(1'b1, hold_reset);
+    if (hold_reset) rst_n = 1'b0;
+    for (int period = 1; period <= LAST_EDGE + HOLD_PERIODS; period++) begin
+      tck = 1'b1;
+      #100 tck = 1'b0;
+      #1 check_model($sformatf("falling edge of period %0d", period));
+      if (dac !== 6'd0 || sdo !== 1'b0 || done !== 1'b0)
+        fail($sformatf("period %0d with no search: dac=%b sdo=%b done=%b", period, dac, sdo, done));
+      #99;
+    end
+    rst_n = 1'b1;
+  endtask
+
   int random_offset;
   int random_pauses = 0;
   int random_resets = 0;
@@ -291,6 +310,12 @@ module offset_search_tb;
         reset_offset = 2600 - 900 * period;
         search(-9100 + 1100 * period, half, period % 2, 1'b1);
       end
+
+    // no search at all: SDO reads c = 0 and DONE stays low
+    scenario = "TEST_EN never raised";
+    dead_search(1'b0);
+    scenario = "RST_N held low";
+    dead_search(1'b1);
 
     // seeded random offsets, pauses and resets
     scenario = "random";

@@ -99,10 +99,11 @@ clock).
 | 2 | Release RST_N 10 ns or more later, with TCK still low. |
 | 3 | Give 14 TCK periods of 200 ns, the first rising edge 120 ns or more after RST_N. |
 | 4 | Sample SDO on the falling edges after rising edges 8 to 13, MSB first, as the signed code c. |
-| 5 | Check that DONE is high after edge 13. |
+| 5 | Check that DONE is high after edge 13. A part whose DONE is low fails, whatever SDO gave. |
 
-The offset is 0.5 (c + 0.5) uA, referred to the photocurrent. A search that did not run reads c = -32. The
-bench test_mode runs exactly these steps on the whole receiver, starting from normal operation.
+The offset is 0.5 (c + 0.5) uA, referred to the photocurrent. Step 5 is required: a search that did not run
+(TEST_EN never raised, or RST_N held low) leaves SDO low, which reads c = 0 as from a good part, and only DONE
+low shows it. The bench test_mode runs exactly these steps on the whole receiver, starting from normal operation.
 
 ## Use
 
