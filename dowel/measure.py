@@ -97,6 +97,8 @@ def eye_figures(time, vdiff, bits=DECIDED_BITS, unit=UNIT_INTERVAL):
     samples = np.interp(centres, time, vdiff)
     expected = np.array(prbs7(bits)) == 1
     correct = int(np.sum(np.where(expected, samples > 0, samples < 0)))
+    # least eye-centre sample on its own bit's side; negative where a bit is wrong
+    margin = float(np.min(np.where(expected, samples, -samples)))
 
     window = crossings[(crossings >= centres[0]) & (crossings <= centres[-1])]
     if window.size == 0:
@@ -105,7 +107,7 @@ def eye_figures(time, vdiff, bits=DECIDED_BITS, unit=UNIT_INTERVAL):
     offsets -= np.round(offsets)
     jitter = float(offsets.max() - offsets.min())
     return {"bits_correct": correct, "dj_ui": jitter, "latency": latency, "centre_phase": phase + 0.5,
-            "crossings": int(window.size)}
+            "crossings": int(window.size), "centre_margin": margin}
 
 
 # Transimpedance

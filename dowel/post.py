@@ -29,7 +29,9 @@ def post_eye(folder):
     found = measure.eye_figures(table.scale, table.real("vdiff"))
     notes = [f"latency {found['latency'] * 1e9:.3f} ns, eye centre {found['centre_phase']:.3f} UI after it "
              f"(half a UI after the mean zero-crossing phase), {found['crossings']} zero crossings in the decided window"]
-    return [("bits_correct", found["bits_correct"]), ("dj_ui", found["dj_ui"])], notes
+    figures = [("bits_correct", found["bits_correct"]), ("dj_ui", found["dj_ui"]),
+               ("centre_margin_v", found["centre_margin"])]
+    return figures, notes
 
 
 def post_ac(folder):

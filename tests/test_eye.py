@@ -36,6 +36,33 @@ def test_clean_eye():
     assert found["latency"] == pytest.approx(0.55e-9, abs=2e-12)
     assert found["centre_phase"] == pytest.approx(0.5, abs=0.005)
     assert found["dj_ui"] < 0.002
+    assert found["centre_margin"] == pytest.approx(SWING, abs=1e-9)
+
+
+def test_centre_margin_is_the_least_bit_on_its_own_side():
+    # one centre of a one is pulled to 0.1 V and one of a zero to -0.25 V; then one bit is made wrong
+    time, vdiff = nrz_wave(0.55e-9, 256e-9)
+    found = measure.eye_figures(time, vdiff)
+    centres = found["latency"] + (np.arange(254) + found["centre_phase"]) * 1e-9
+    bits = np.array(prbs.prbs7(254))
+    one, zero = np.flatnonzero(bits == 1)[40], np.flatnonzero(bits == 0)[90]
+    for index, level in ((one, 0.1), (zero, -0.25)):
+        near = np.abs(time - centres[index]) < 0.2e-9
+        vdiff[near] = level
+    assert measure.eye_figures(time, vdiff)["centre_margin"] == pytest.approx(0.1, abs=1e-6)
+    vdiff[np.abs(time - centres[zero]) < 0.2e-9] = -0.08
+    assert measure.eye_figures(time, vdiff)["centre_margin"] == pytest.approx(0.08, abs=1e-6)
+    near = np.abs(time - centres[one]) < 0.2e-9
+    vdiff[near] = -0.05
+    found = measure.eye_figures(time, vdiff)
+    assert found["bits_correct"] == 253
+    assert found["centre_margin"] == pytest.approx(-0.05, abs=1e-6)
+
+
+def test_centre_margin_scales_with_the_swing():
+    time, vdiff = nrz_wave(0.55e-9, 256e-9)
+    assert measure.eye_figures(time, 0.5 * vdiff)["centre_margin"] == pytest.approx(SWING / 2, abs=1e-9)
+    assert measure.eye_figures(time, vdiff + 0.1)["centre_margin"] == pytest.approx(SWING - 0.1, abs=1e-9)
 
 
 @pytest.mark.parametrize("delay", [0.0, 0.37e-9, 1.2e-9, 1.95e-9])

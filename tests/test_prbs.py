@@ -18,9 +18,9 @@ def parse_source(text):
     scale = {"p": 1e-12, "u": 1e-6, "": 1.0}
     values = []
     for field in fields:
-        match = re.fullmatch(r"(\d+)([pu]?)", field)
+        match = re.fullmatch(r"(\d+(?:\.\d+)?)([pu]?)", field)
         assert match, field
-        values.append(int(match[1]) * scale[match[2]])
+        values.append(float(match[1]) * scale[match[2]])
     return np.array(values[0::2]), np.array(values[1::2])
 
 
@@ -145,3 +145,17 @@ def test_repeating_source_in_ngspice(tmp_path):
     assert np.interp(centres, table.scale, table.real("v(pd)")) == pytest.approx(20e-6 * np.array(bits), abs=1e-10)
     edge = 254e-9 + np.array([-15e-12, 0, 15e-12])
     assert np.interp(edge, table.scale, table.real("v(pd)")) == pytest.approx([20e-6, 10e-6, 0], abs=1e-10)
+
+
+def test_committed_small_source_is_current():
+    committed = prbs.SMALL_OUTPUT.read_text()
+    assert committed == prbs.source_text(levels=prbs.SMALL_LEVELS)
+    assert "7.5 uA or 12.5 uA" in committed
+
+
+def test_small_source_swings_5_uapp_about_the_mean():
+    times, currents = parse_source(prbs.source_text(levels=prbs.SMALL_LEVELS))
+    bits = np.array(prbs.prbs7(prbs.SOURCE_BITS))
+    assert currents[0] == pytest.approx(10e-6)
+    centres = (np.arange(len(bits)) + 0.5) * 1e-9
+    assert np.interp(centres, times, currents) == pytest.approx(7.5e-6 + 5e-6 * bits, abs=1e-12)
