@@ -80,12 +80,15 @@ gbw-plot: $(PACKAGES) layout
 	$(SIM) gbw_advantage --corner tt
 	$(PYTHON) -m benches.gbw_advantage plot $(RUNS).gbw_advantage/spec/gbw_advantage/tt doc/gain_cell_vs_pair.png
 
-# each block's shortest bench, and the receiver's rows, once at the crossings of benches/crossings.toml
+# each block's shortest bench, and the receiver's rows, once at the crossings of benches/crossings.toml, and
+# the limiter's checks (gain, limiting at 5 uApp, gain-bandwidth, start-up) at the sign-off corners as well
 CROSSINGS := ss_cold,ff_hot_low,ss_low_rc,ff_high_rc
 crossings: layout cosim
-	signoff sim benches/crossings.toml cell latch dac op loop_range stability ac test_mode eye gbw_advantage model \
-	  --corner $(CROSSINGS) --samples 0
+	signoff sim benches/crossings.toml cell latch dac op loop_range stability ac test_mode eye eye_5u gbw_advantage \
+	  model limiter_startup --corner $(CROSSINGS) --samples 0
 	signoff sim benches/crossings.toml limiter cell_op --corner $(CROSSINGS) --schematic
+	signoff sim benches/crossings.toml cell eye eye_5u gbw_advantage limiter_startup --corner tt,ss_hot,ff_cold \
+	  --samples 0 --out build/signoff/crossings.corners
 
 # committed files written by the project's own generators
 generated:
