@@ -4,8 +4,8 @@ Limiting amplifier alone, loaded by the CML buffer: small-signal gain and bandwi
 
 vdd vdd 0 {vdd}
 
-* Bias currents, as from the bias block: six units into the limiter's reference diodes, one into the buffer's
-iref vdd iref dc 120u
+* Bias currents, as from the bias block
+iref vdd iref dc 20u
 rref vdd iref 10meg
 icml vdd icml dc 20u
 rcml vdd icml 10meg
