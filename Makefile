@@ -74,7 +74,8 @@ layout: $(PACKAGES)
 # plots of the drawn gain cell and limiting amplifier for the design notes
 layout-png: layout
 	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/gain_cell.gds -rd png=doc/gain_cell_layout.png
-	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/limiting_amp.gds -rd png=doc/limiting_amp_layout.png
+	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/limiting_amp.gds -rd png=doc/limiting_amp_layout.png \
+	  -rd width=1800
 
 # the gain cell's response beside the best resistively loaded pair at tt, doc/gain_cell_vs_pair.png
 gbw-plot: $(PACKAGES) layout

@@ -1,10 +1,10 @@
-"""PNG of a drawn cell, for the design notes: klayout -zz -r doc/layout_plot.py -rd gds=... -rd png=..."""
+"""PNG of a drawn cell, for the design notes: klayout -zz -r doc/layout_plot.py -rd gds=... -rd png=... [-rd width=...]"""
 
 import os
 
 import pya
 
-WIDTH = 900
+WIDTH = int(globals().get("width", 900))
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)

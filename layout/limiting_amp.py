@@ -7,7 +7,7 @@ from pathlib import Path
 
 import gdstk
 
-LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "res": (66, 13), "licon": (66, 44),
+LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "res": (66, 13), "licon": (66, 44),
           "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
           "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20)}
 TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5)}
@@ -19,7 +19,7 @@ RES_GAP = 1.37        # poly to poly between resistors, a 0.41 um tap in the mid
 BUS = 0.4             # met2 bus width
 VIA_CLEAR = 0.4       # centre to centre of two met1 risers with via pads
 STRAP = 0.3           # met2 over a gate bar, and the signal tracks
-VTAIL_LINE = 0.8      # met2 tail gate line, which carries the reference current
+VTAIL_LINE = 1.2      # met2 tail gate line, which carries the reference current
 GAP = 2.0             # between two cells of the limiter
 
 # Device sizes of the gain cell, as in circuits/gain_cell.sp. A pair has `fingers` fingers a side; its pattern
@@ -29,15 +29,19 @@ PAIRS = {
             "A": ("n1m", "INP"), "B": ("n1p", "INN")},
     "Gm2": {"finger": 2.0, "length": 0.15, "fingers": 8, "pattern": "BAABABBA", "dummies": 1, "tail": "tail2",
             "A": ("OUTN", "n1p"), "B": ("OUTP", "n1m")},
-    "Gmf": {"finger": 0.625, "length": 0.5, "fingers": 4, "pattern": "ABBA", "dummies": 2, "tail": "tailf",
+    "Gmf": {"finger": 0.75, "length": 0.35, "fingers": 4, "pattern": "ABBA", "dummies": 2, "tail": "tailf",
             "A": ("n1p", "OUTP"), "B": ("n1m", "OUTN")},
 }
 TAIL_UNIT = (3.0, 0.5)
-TAIL_UNITS = {"tail1": 16, "tail2": 18, "tailf": 6}
+TAIL_UNITS = {"tail1": 18, "tail2": 18, "tailf": 4}
 REFERENCE_UNITS = 2
-LOADS = {"R1": (2.85, 10.5), "R2": (1.41, 4.45)}
-# la_bias: the line resistor from IREF to the tail line
-LINE_RESISTOR = (1.41, 4.45)
+LOADS = {"R1": (0.69, 1.9), "R2": (1.41, 4.45)}
+# Device sizes of the tail bias, as in circuits/la_bias.sp: nfets as finger width, length (um) and fingers,
+# the pfets' finger and length with their fingers on each drain net, and the degeneration resistor
+BIAS_NFETS = {"mn1": (5.0, 0.5, 2), "mn2": (5.0, 0.5, 16)}
+BIAS_PFET = (10.0, 1.0)
+BIAS_PFET_UNITS = {"pb": 2, "IREF": 2, "VTAIL": 12}
+BIAS_RESISTOR = (1.41, 25.5)
 
 # Every file is written with this time, so that a rebuild gives the same bytes.
 STAMP = datetime.datetime(2024, 1, 1)
@@ -80,10 +84,10 @@ class Drawing:
         self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         self.box("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
-    def tap(self, x0, y0, x1, y1):
-        """p+ substrate tie with li1 over it."""
+    def tap(self, x0, y0, x1, y1, implant="psdm"):
+        """Substrate tie (p+) or well tie (n+, implant nsdm) with li1 over it."""
         self.box("tap", x0, y0, x1, y1)
-        self.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        self.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
         self.box("li", x0, y0, x1, y1)
         self.cuts("licon", x0, y0, x1, y1, 0.17, 0.17, margin=0.06)
 
@@ -96,9 +100,12 @@ class Row:
     diode). Gates of one net on one side share an li1 bar over their contacts.
     """
 
-    def __init__(self, drawing, x0, y0, width, length, strips, gates):
+    def __init__(self, drawing, x0, y0, width, length, strips, gates, kind="n"):
         assert len(strips) == len(gates) + 1
         self.d, self.x0, self.y0, self.width, self.length = drawing, x0, y0, width, length
+        self.kind = kind
+        # gate contact to diffusion: a pfet's needs 0.235 um to its p+ diffusion
+        self.contact = 0.19 if kind == "n" else 0.235
         self.strips, self.gates = strips, gates
         self.pitch = length + STRIP
         self.x1 = x0 + len(gates) * self.pitch + STRIP
@@ -116,7 +123,9 @@ class Row:
     def draw(self):
         d, w = self.d, self.width
         d.box("diff", self.x0, self.y0, self.x1, self.y1)
-        d.box("nsdm", self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
+        d.box("nsdm" if self.kind == "n" else "psdm", self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125,
+              self.y1 + 0.125)
+        c = self.contact
 
         # source and drain strips
         for index in range(len(self.strips)):
@@ -135,19 +144,19 @@ class Row:
             xg = self.x0 + STRIP + index * self.pitch
             centre = xg + self.length / 2
             y, out = self.edge(side)
-            d.box("poly", xg, self.y0 - 0.13 if side == "top" else self.y0 - 0.44,
-                  xg + self.length, self.y1 + 0.44 if side == "top" else self.y1 + 0.13)
-            d.box("poly", centre - poly_head / 2, y + 0.11 * out, centre + poly_head / 2, y + 0.44 * out)
-            d.box("licon", centre - 0.085, y + 0.19 * out, centre + 0.085, y + 0.36 * out)
-            d.box("li", centre - head_width / 2, y + 0.19 * out, centre + head_width / 2, y + 0.36 * out)
+            d.box("poly", xg, self.y0 - 0.13 if side == "top" else self.y0 - c - 0.25,
+                  xg + self.length, self.y1 + c + 0.25 if side == "top" else self.y1 + 0.13)
+            d.box("poly", centre - poly_head / 2, y + (c - 0.08) * out, centre + poly_head / 2, y + (c + 0.25) * out)
+            d.box("licon", centre - 0.085, y + c * out, centre + 0.085, y + (c + 0.17) * out)
+            d.box("li", centre - head_width / 2, y + c * out, centre + head_width / 2, y + (c + 0.17) * out)
             heads[side].append(centre)
             if isinstance(net, int):
                 strip = self.strip_x(net)
-                d.box("li", strip - 0.085, y, strip + 0.085, y + 0.36 * out)
-                d.box("li", strip, y + 0.19 * out, centre, y + 0.36 * out)
+                d.box("li", strip - 0.085, y, strip + 0.085, y + (c + 0.17) * out)
+                d.box("li", strip, y + c * out, centre, y + (c + 0.17) * out)
                 # neighbouring dummies on one side share one tie, since their ties stand closer than li spacing
                 if index and self.gates[index - 1][0] == side and isinstance(self.gates[index - 1][1], int):
-                    d.box("li", centre - self.pitch, y + 0.19 * out, centre, y + 0.36 * out)
+                    d.box("li", centre - self.pitch, y + c * out, centre, y + (c + 0.17) * out)
             else:
                 low, high = self.bars.get((side, net), (centre, centre))
                 self.bars[(side, net)] = (min(low, centre), max(high, centre))
@@ -160,22 +169,23 @@ class Row:
                 if (side, net) == self.gates[index - 1] and not isinstance(net, int):
                     y, out = self.edge(side)
                     right = self.x0 + STRIP + index * self.pitch + self.length / 2
-                    d.box("poly", right - self.pitch, y + 0.11 * out, right, y + 0.44 * out)
+                    d.box("poly", right - self.pitch, y + (c - 0.08) * out, right, y + (c + 0.25) * out)
 
         for side, centres in heads.items():
             if centres:
                 y, out = self.edge(side)
-                d.box("npc", min(centres) - 0.185, y + 0.09 * out, max(centres) + 0.185, y + 0.46 * out)
+                d.box("npc", min(centres) - 0.185, y + (c - 0.1) * out, max(centres) + 0.185, y + (c + 0.27) * out)
         for (side, net), (low, high) in self.bars.items():
             y, out = self.edge(side)
-            d.box("li", low - head_width / 2, y + 0.19 * out, high + head_width / 2, y + 0.36 * out)
+            d.box("li", low - head_width / 2, y + c * out, high + head_width / 2, y + (c + 0.17) * out)
 
     def gate_pad(self, side, net, x):
         """Carries a gate bar along li1 to a met1 pad at x; returns the pad's centre."""
         low, high = self.bars[(side, net)]
         y, out = self.edge(side)
-        self.d.box("li", min(low, x - 0.085), y + 0.19 * out, max(high, x + 0.085), y + 0.36 * out)
-        centre = y + 0.275 * out
+        c = self.contact
+        self.d.box("li", min(low, x - 0.085), y + c * out, max(high, x + 0.085), y + (c + 0.17) * out)
+        centre = y + (c + 0.085) * out
         self.d.mcon(x, centre)
         self.d.box("m1", x - 0.145, centre - 0.145, x + 0.145, centre + 0.145)
         return centre
@@ -185,12 +195,13 @@ class Row:
         on the other side), and reaching the x positions in span. Returns the strap's centre y."""
         low, high = self.bars[(side, net)]
         y, out = self.edge(side)
-        centre = y + 0.32 * out
+        c = self.contact
+        centre = y + (c + 0.13) * out
         xs = [self.strip_x(index) for index, name in enumerate(self.strips)
               if name in free and low < self.strip_x(index) < high]
         for x in xs:
-            self.d.mcon(x, y + 0.275 * out)
-            self.d.box("m1", x - 0.145, y + 0.16 * out, x + 0.145, y + 0.48 * out)
+            self.d.mcon(x, y + (c + 0.085) * out)
+            self.d.box("m1", x - 0.145, y + (c - 0.03) * out, x + 0.145, y + (c + 0.29) * out)
             self.d.box("via", x - 0.075, centre - 0.075, x + 0.075, centre + 0.075)
         self.d.box("m2", min(xs[0] - 0.2, *span), centre - width / 2, max(xs[-1] + 0.2, *span), centre + width / 2)
         return centre
@@ -230,23 +241,33 @@ class Buses:
         self.d.label("m2", net, (min(self.xs[net]) + max(self.xs[net])) / 2, self.centre(net))
 
 
-def resistor(d, x0, y0, width, length):
-    """res_high_po standing on (x0, y0); returns the bottom and top met1 pads as (x0, y0, x1, y1)."""
-    x1, top = x0 + width, y0 + length + 2 * HEAD
-    d.box("poly", x0, y0, x1, top)
-    d.box("res", x0, y0 + HEAD, x1, y0 + HEAD + length)
+def resistor(d, x0, y0, width, length, along="y"):
+    """res_high_po from (x0, y0), its body running along y (standing) or x (lying); returns the met1 pads of
+    the lower (or left) and upper (or right) heads as (x0, y0, x1, y1)."""
+    def box(layer, u0, v0, u1, v1):
+        d.box(layer, *((u0, v0, u1, v1) if along == "y" else (v0, u0, v1, u1)))
+
+    def cuts(layer, u0, v0, u1, v1, size, space, margin):
+        size = size if along == "y" or not isinstance(size, tuple) else size[::-1]
+        d.cuts(layer, *((u0, v0, u1, v1) if along == "y" else (v0, u0, v1, u1)), size, space, margin=margin)
+
+    u0, v0 = (x0, y0) if along == "y" else (y0, x0)
+    u1, top = u0 + width, v0 + length + 2 * HEAD
+    box("poly", u0, v0, u1, top)
+    box("res", u0, v0 + HEAD, u1, v0 + HEAD + length)
     margin = max(0.2, (1.27 - width) / 2)
-    d.box("rpm", x0 - margin, y0 - 0.2, x1 + margin, top + 0.2)
-    d.box("npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, top + 0.095)
+    box("rpm", u0 - margin, v0 - 0.2, u1 + margin, top + 0.2)
+    box("npc", u0 - 0.095, v0 - 0.095, u1 + 0.095, top + 0.095)
     pads = []
-    for body, out in ((y0 + HEAD, -1), (y0 + HEAD + length, 1)):
+    for body, out in ((v0 + HEAD, -1), (v0 + HEAD + length, 1)):
         end = body + HEAD * out
-        d.cuts("licon", x0, body, x1, body + 2.0 * out, (0.19, 2.0), 0.52, margin=0.08)
-        d.box("li", x0, body - 0.08 * out, x1, end)
-        pad = (x0 + 0.02, body - 0.025 * out, x1 - 0.02, end - 0.06 * out)
-        d.box("m1", *pad)
-        d.cuts("mcon", *pad, 0.17, 0.19, margin=0.06)
-        pads.append((pad[0], min(pad[1], pad[3]), pad[2], max(pad[1], pad[3])))
+        cuts("licon", u0, body, u1, body + 2.0 * out, (0.19, 2.0), 0.52, margin=0.08)
+        box("li", u0, body - 0.08 * out, u1, end)
+        pad = (u0 + 0.02, body - 0.025 * out, u1 - 0.02, end - 0.06 * out)
+        box("m1", *pad)
+        cuts("mcon", *pad, 0.17, 0.19, margin=0.06)
+        pad = (pad[0], min(pad[1], pad[3]), pad[2], max(pad[1], pad[3]))
+        pads.append(pad if along == "y" else (pad[1], pad[0], pad[3], pad[2]))
     return pads
 
 
@@ -468,7 +489,8 @@ def gain_cell():
         bottom, top = resistor(d, x, y_res, w, length)
         d.box("m1", top[0], top[1], top[2], rail + 0.1)
         if net == "dummy":
-            d.box("m1", x + 0.3, bottom[3] - 0.1, x + w - 0.3, top[1] + 0.1)
+            inset = min(0.3, (w - 0.23) / 2)
+            d.box("m1", x + inset, bottom[3] - 0.1, x + w - inset, top[1] + 0.1)
         else:
             drop = free_x(bottom[0] + 0.13, bottom[2] - 0.13, risers)
             d.box("m1", drop - 0.115, signal_bus.centre(net), drop + 0.115, bottom[1] + 0.1)
@@ -498,40 +520,108 @@ def gain_cell():
     return d.cell, plan
 
 
-def la_bias():
+def la_bias(plan):
+    """The tail bias at the gain cell's height, its rails and tail line level with the cell's."""
     d = Drawing("la_bias")
+    resistor_width, resistor_length = BIAS_RESISTOR
+    resistor_span = resistor_length + 2 * HEAD
+    x_res = 1.1
+    width = snap(x_res + resistor_span + 1.1)
 
-    # Line resistor from IREF (lower head) to the tail gate line (upper head), between two tap fingers
-    w, length = LINE_RESISTOR
-    x_res, y_res = 1.6, 1.0
-    width = snap(2 * x_res + w)
-    bottom, top = resistor(d, x_res, y_res, w, length)
-    res_top = y_res + length + 2 * HEAD
-    for left in (x_res - 0.89, x_res + w + 0.48):
-        d.tap(left, y_res - 0.3, left + 0.41, res_top + 0.48)
-    top_tap = res_top + 0.48
-    d.tap(0.125, top_tap, width - 0.125, top_tap + 0.41)
-    height = snap(top_tap + 0.41 + 0.25)
-    # p+ implant up to the upper edge, where it meets the gain cells' own
-    d.box("psdm", 0, y_res - 0.425, width, height)
+    # VSS rail over a tap along the bottom, as in the cell
+    d.tap(0.1, 0.1, width - 0.1, 0.51)
+    d.box("m1", 0, 0, width, plan.vss[1])
+    d.cuts("mcon", 0.1, 0.1, width - 0.1, 0.51, 0.17, 0.19, margin=0.06)
+    d.label("m1", "VSS", 1.0, 0.3)
 
-    # VDD rail along the bottom, with nothing on it here
-    d.box("m1", 0, 0, width, 0.6)
-    d.label("m1", "VDD", width / 2, 0.3)
-    d.label("m1", "IREF", (bottom[0] + bottom[2]) / 2, (bottom[1] + bottom[3]) / 2)
+    # Degeneration resistor, lying along the bottom between two taps and tap ends, its left head on VSS and its
+    # right head the core's source node
+    y_res = 0.99
+    left, right = resistor(d, x_res, y_res, resistor_width, resistor_length, along="x")
+    top_tap = y_res + resistor_width + 0.48
+    d.tap(0.1, top_tap, width - 0.1, top_tap + 0.41)
+    # tap ends joining the two strips, with contacts only between them
+    for x in (x_res - 0.89, x_res + resistor_span + 0.48):
+        d.box("tap", x, 0.1, x + 0.41, top_tap + 0.41)
+        d.box("li", x, 0.1, x + 0.41, top_tap + 0.41)
+        d.cuts("licon", x, 0.51 + 0.12, x + 0.41, top_tap - 0.12, 0.17, 0.17, margin=0.06)
+    d.box("psdm", x_res - 1.015, -0.025, x_res + resistor_span + 1.015, top_tap + 0.535)
+    spine = (0, 0.6)
+    d.box("m1", spine[0], 0, spine[1], top_tap + 0.41)
+    d.cuts("mcon", spine[0] + 0.1, top_tap, spine[1] - 0.1, top_tap + 0.41, 0.17, 0.19, margin=0.06)
+    d.box("m1", spine[0], left[1], left[0] + 0.3, left[3])
 
-    # VSS rail over the upper tap; the gain cells' rail abuts it
-    d.box("m1", 0, top_tap - 0.1, width, height)
-    d.cuts("mcon", 0.1, top_tap, width - 0.1, top_tap + 0.41, 0.17, 0.19, margin=0.06)
-    d.label("m1", "VSS", width / 2, top_tap + 0.2)
+    # Core nfets side by side above the resistor, gates on one li1 bar below them: the IREF diode and the
+    # degenerated device
+    x0 = 2.4
+    y0 = snap(top_tap + 0.41 + 0.3 + 0.36)
+    rows = {}
+    for name, drain, source in (("mn1", "IREF", "VSS"), ("mn2", "pb", "ns")):
+        finger, length, fingers = BIAS_NFETS[name]
+        strips = pair_strips([drain] * (fingers // 2), source, 1)
+        gates = [("top", 0)] + [("bottom", "IREF")] * fingers + [("top", len(strips) - 1)]
+        rows[name] = Row(d, x0, y0, finger, length, strips, gates)
+        x0 = rows[name].x1 + 1.6
+    mn1, mn2 = rows["mn1"], rows["mn2"]
+    y_bar = y0 - 0.19
+    d.box("li", mn1.bars[("bottom", "IREF")][1], y_bar - 0.17, mn2.bars[("bottom", "IREF")][0], y_bar)
+    diode = mn1.xs("IREF")[0]
+    d.box("li", diode - 0.085, y_bar - 0.17, diode + 0.085, y0)
 
-    # VTAIL rises in met2 from the upper head through the VSS rail to the upper edge
-    x_line = snap(x_res + w / 2)
-    y_via = top[3] - 0.25
-    d.via(x_line, y_via)
-    d.box("m2", x_line - 0.3, y_via - 0.2, x_line + 0.3, height)
-    d.label("m2", "VTAIL", x_line, height - 0.3)
-    return d.cell, {"width": width, "height": height, "vtail_x": x_line, "iref": bottom}
+    # sources onto met1 bars below the rows: VSS through the left spine, ns to the resistor's right head
+    for row, source in ((mn1, "VSS"), (mn2, "ns")):
+        row.stripes({source}, y0 - 0.95)
+        xs = row.xs(source)
+        d.box("m1", xs[0] - 0.115, y0 - 0.95, xs[-1] + 0.115, y0 - 0.65)
+    d.box("m1", spine[0], y0 - 0.95, mn1.xs("VSS")[0], y0 - 0.65)
+    ns_x = (right[0] + right[2]) / 2
+    d.box("m1", mn2.xs("ns")[-1], y0 - 0.95, ns_x + 0.115, y0 - 0.65)
+    d.box("m1", ns_x - 0.115, right[3] - 0.1, ns_x + 0.115, y0 - 0.65)
+
+    # pfets under the VDD rail in one n-well: the mirror and the six output units on one diffusion, gates on
+    # one bar above, the mirror's diode and its copy in the middle
+    finger, length = BIAS_PFET
+    order = ["VTAIL"] * (BIAS_PFET_UNITS["VTAIL"] // 4) + ["pb", "IREF"] + ["VTAIL"] * (BIAS_PFET_UNITS["VTAIL"] // 4)
+    assert all(order.count(net) * 2 == units for net, units in BIAS_PFET_UNITS.items())
+    strips = pair_strips(order, "VDD", 1)
+    gates = [("bottom", 0)] + [("top", "pb")] * (2 * len(order)) + [("bottom", len(strips) - 1)]
+    y1p = plan.vdd[0] - 1.0
+    pfets = Row(d, 2.4, y1p - finger, finger, length, strips, gates, kind="p")
+    mirror = pfets.xs("pb")[0]
+    d.box("li", mirror - 0.085, pfets.y1, mirror + 0.085, pfets.y1 + 0.405)
+    pfets.stripes({"VDD"}, plan.vdd[0] + 0.3)
+    d.box("nwell", pfets.x0 - 0.4, pfets.y0 - 0.4, pfets.x1 + 0.4, plan.vdd[1])
+    d.tap(pfets.x0 - 0.1, plan.vdd[0] + 0.15, pfets.x1 + 0.1, plan.vdd[0] + 0.56, implant="nsdm")
+    d.cuts("mcon", pfets.x0 - 0.1, plan.vdd[0] + 0.15, pfets.x1 + 0.1, plan.vdd[0] + 0.56, 0.17, 0.19, margin=0.06)
+    d.box("m1", 0, plan.vdd[0], width, plan.vdd[1])
+    d.label("m1", "VDD", width / 2, (plan.vdd[0] + plan.vdd[1]) / 2)
+
+    # Buses: the nfets' drains rise to a lower pair, the pfets' drains drop to an upper three, and jumpers at
+    # the left join the two halves of pb and of IREF.
+    lower = Buses(d, {"pb": y0 + BIAS_NFETS["mn2"][0] + 0.7, "IREF": y0 + BIAS_NFETS["mn2"][0] + 1.4})
+    upper = Buses(d, {"VTAIL": pfets.y0 - 2.6, "pb": pfets.y0 - 1.9, "IREF": pfets.y0 - 1.2})
+    for row, net in ((mn1, "IREF"), (mn2, "pb")):
+        for x in row.xs(net):
+            lower.connect(net, x, row.y1)
+    for net in upper.rows:
+        for x in pfets.xs(net):
+            upper.connect(net, x, pfets.y0)
+            d.box("m1", x - 0.115, upper.centre(net), x + 0.115, pfets.y0)
+    for x, net in ((1.0, "pb"), (1.6, "IREF")):
+        lower.connect(net, x, upper.centre(net))
+        upper.connect(net, x, upper.centre(net))
+    lower.xs["IREF"].append(0.3)
+    lower.draw()
+    upper.xs["VTAIL"].append(mn2.x1 + 1.0)
+    upper.draw()
+    d.label("m2", "IREF", 0.3, lower.centre("IREF"))
+
+    # VTAIL: down in met2 beside the core to the tail line, which runs out at the right edge into the first cell
+    x_line = mn2.x1 + 1.0
+    d.box("m2", x_line - 0.3, plan.vtail - VTAIL_LINE / 2, x_line + 0.3, upper.centre("VTAIL"))
+    d.box("m2", x_line - 0.3, plan.vtail - VTAIL_LINE / 2, width, plan.vtail + VTAIL_LINE / 2)
+    d.label("m2", "VTAIL", width - 0.3, plan.vtail)
+    return d.cell, {"width": width, "iref": lower.centre("IREF")}
 
 
 def limiting_amp(cell, plan, bias, bias_plan):
@@ -541,42 +631,32 @@ def limiting_amp(cell, plan, bias, bias_plan):
         d.cell.add(gdstk.Reference(cell, (index * pitch, 0)))
     right = 2 * pitch + plan.width
 
-    # stage-to-stage routes: the output tracks run straight into the next cell's input tracks, P and N alike,
-    # with the rails and the tail line beside them
-    for index in range(2):
-        x0, x1 = index * pitch + plan.width, (index + 1) * pitch
-        for y in (plan.track_p, plan.track_n):
-            d.box("m2", x0, y - STRAP / 2, x1, y + STRAP / 2)
+    # Bias at the left, its rails and tail line level with the cells'
+    bias_x = -GAP - bias_plan["width"]
+    d.cell.add(gdstk.Reference(bias, (bias_x, 0)))
+
+    # Between neighbours: the stage-to-stage routes, where each output track runs straight into the next cell's
+    # input track, P and N alike, and the rails and the tail line
+    for x0 in [-GAP] + [index * pitch + plan.width for index in range(2)]:
+        x1 = x0 + GAP
+        if x0 > 0:
+            for y in (plan.track_p, plan.track_n):
+                d.box("m2", x0, y - STRAP / 2, x1, y + STRAP / 2)
         d.box("m2", x0, plan.vtail - VTAIL_LINE / 2, x1, plan.vtail + VTAIL_LINE / 2)
         d.box("m1", x0, plan.vss[0], x1, plan.vss[1])
         d.box("m1", x0, plan.vdd[0], x1, plan.vdd[1])
 
-    # Bias under the middle cell, its line rising into the tail line at the middle cell's reference strip,
-    # where the current divides evenly between the outer cells.
-    bias_x = snap(pitch + plan.reference_x - bias_plan["vtail_x"])
-    bias_y = -bias_plan["height"]
-    d.cell.add(gdstk.Reference(bias, (bias_x, bias_y)))
-    x_line = bias_x + bias_plan["vtail_x"]
-    d.box("m2", x_line - 0.3, -0.3, x_line + 0.3, plan.vtail)
-    d.box("m1", bias_x, -0.3, bias_x + bias_plan["width"], plan.vss[1])
-
-    # VDD for the bias: down the left side and under the first cell to the bias's lower rail
-    d.box("m1", -1.4, plan.vdd[0], 0, plan.vdd[1])
-    d.box("m1", -1.4, bias_y, -0.8, plan.vdd[1])
-    d.box("m1", -1.4, bias_y, bias_x + 0.3, bias_y + 0.6)
-
-    # ports
+    # ports: the inputs in the gap beside the bias, the outputs beyond the last cell
     for net, y in (("INP", plan.track_p), ("INN", plan.track_n)):
-        d.box("m2", -2.0, y - STRAP / 2, 0.2, y + STRAP / 2)
-        d.label("m2", net, -1.8, y)
+        d.box("m2", -GAP + 0.5, y - STRAP / 2, 0.2, y + STRAP / 2)
+        d.label("m2", net, -GAP + 0.7, y)
     for net, y in (("OUTP", plan.track_p), ("OUTN", plan.track_n)):
         d.box("m2", right - 0.2, y - STRAP / 2, right + 2.0, y + STRAP / 2)
         d.label("m2", net, right + 1.8, y)
-    iref = [value + offset for value, offset in zip(bias_plan["iref"], (bias_x, bias_y, bias_x, bias_y))]
-    d.box("m1", *iref)
-    d.label("m1", "IREF", (iref[0] + iref[2]) / 2, (iref[1] + iref[3]) / 2)
-    d.label("m1", "VDD", -1.1, (plan.vdd[0] + plan.vdd[1]) / 2)
-    d.label("m1", "VSS", plan.width + GAP / 2, (plan.vss[0] + plan.vss[1]) / 2)
+    d.box("m2", bias_x, bias_plan["iref"] - BUS / 2, bias_x + 0.6, bias_plan["iref"] + BUS / 2)
+    d.label("m2", "IREF", bias_x + 0.3, bias_plan["iref"])
+    d.label("m1", "VDD", -GAP / 2, (plan.vdd[0] + plan.vdd[1]) / 2)
+    d.label("m1", "VSS", -GAP / 2, (plan.vss[0] + plan.vss[1]) / 2)
     return d.cell
 
 
@@ -584,7 +664,7 @@ def main(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell, plan = gain_cell()
-    bias, bias_plan = la_bias()
+    bias, bias_plan = la_bias(plan)
     top = limiting_amp(cell, plan, bias, bias_plan)
     for drawn in (cell, bias, top):
         library = gdstk.Library(name=drawn.name, unit=1e-6, precision=1e-9)

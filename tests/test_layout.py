@@ -88,18 +88,19 @@ def test_stage_routes_are_equal_on_both_sides(cells):
                                                       for index in range(2)})
 
 
-def schematic_devices():
+def schematic_devices(cell):
+    """Width, length and fingers of every transistor, and width and length of every resistor, of a schematic."""
     devices = {}
-    for line in (ROOT / "circuits" / "gain_cell.sp").read_text().splitlines():
+    for line in (ROOT / "circuits" / f"{cell}.sp").read_text().splitlines():
         words = line.split("$")[0].split()
-        if words and words[0].startswith("x") and "sky130_fd_pr__nfet_01v8" in words:
+        if words and words[0].startswith("x") and any(word.startswith("sky130_fd_pr__") for word in words):
             values = dict(word.split("=") for word in words if "=" in word)
-            devices[words[0]] = (float(values["w"]), float(values["l"]), int(values["nf"]))
+            devices[words[0]] = (float(values["w"]), float(values["l"]), int(values.get("nf", 1)))
     return devices
 
 
 def test_device_table_matches_the_schematic():
-    devices = schematic_devices()
+    devices = schematic_devices("gain_cell")
     for name, prefix in (("Gm1", "xm1"), ("Gm2", "xm2"), ("Gmf", "xmf")):
         pair = LAYOUT.PAIRS[name]
         for side in "pn":
@@ -108,7 +109,24 @@ def test_device_table_matches_the_schematic():
     for tail, device in (("tail1", "xt1"), ("tail2", "xt2"), ("tailf", "xtf")):
         units = LAYOUT.TAIL_UNITS[tail]
         assert devices[device] == pytest.approx((width * units, length, units))
-    assert devices["xd"] == pytest.approx((width * LAYOUT.REFERENCE_UNITS, length, LAYOUT.REFERENCE_UNITS))
+    references = [size for name, size in devices.items() if name.startswith("xd")]
+    assert sum(size[0] for size in references) == pytest.approx(width * LAYOUT.REFERENCE_UNITS)
+    assert sum(size[2] for size in references) == LAYOUT.REFERENCE_UNITS
+    assert {size[1] for size in references} == {length}
+    r1, r2 = LAYOUT.LOADS["R1"], LAYOUT.LOADS["R2"]
+    assert devices["xr1p"][:2] == devices["xr1n"][:2] == pytest.approx(r1)
+    assert devices["xr2p"][:2] == devices["xr2n"][:2] == pytest.approx(r2)
+
+
+def test_bias_table_matches_the_schematic():
+    devices = schematic_devices("la_bias")
+    for name, (finger, length, fingers) in LAYOUT.BIAS_NFETS.items():
+        assert devices["x" + name] == pytest.approx((finger * fingers, length, fingers))
+    finger, length = LAYOUT.BIAS_PFET
+    for device, net in (("xmp2", "pb"), ("xmp1", "IREF"), ("xmpo", "VTAIL")):
+        fingers = LAYOUT.BIAS_PFET_UNITS[net]
+        assert devices[device] == pytest.approx((finger * fingers, length, fingers))
+    assert devices["xrs"][:2] == pytest.approx(LAYOUT.BIAS_RESISTOR)
 
 
 def test_tail_order_centres_each_tail_on_the_reference():
