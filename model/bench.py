@@ -8,14 +8,15 @@ from dowel import measure
 from dowel.measure import MeasureError
 from dowel.wrdata import DataError, read_table
 from model import ber, decks, fit
-from model.decks import SimulationError
+from model.decks import NetlistError, SimulationError
 from model.fit import FitError
 
 FIGURES = ("bandwidth_error_pct", "sensitivity_uapp", "bandwidth_mhz")
 
 
 def run_decks(folder, header, netlist):
-    decks.run(folder, "chain", decks.chain_deck(header, netlist))
+    cells = decks.netlist_cells(netlist)
+    decks.run(folder, "chain", decks.chain_deck(header, netlist, cells))
     levels = fit.read_print(folder / "levels.txt", "levels", 4)
     main_level, dummy_level, sense_level = levels[:3]
     decks.run(folder, "loop", decks.loop_deck(header, netlist, sense_level, main_level, dummy_level))
@@ -54,7 +55,7 @@ def main():
     try:
         run_decks(folder, header, netlist)
         found, notes = figures(folder)
-    except (SimulationError, DataError, MeasureError, FitError) as error:
+    except (SimulationError, NetlistError, DataError, MeasureError, FitError) as error:
         print(f"Error: model bench: {error}", file=sys.stderr)
         return 1
     for note in notes:

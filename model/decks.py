@@ -1,5 +1,7 @@
 """Decks of the model bench, written at run time around the header and netlist that signoff gives."""
 
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from dowel.ngspice import PREAMBLE, SimulationError, run_deck as run  # noqa: F401 (the bench's entry points)
@@ -18,25 +20,138 @@ MAIN_SINK = "34u"
 # Differential input of the first cell for the limiting operating points, far beyond its linear range
 LIMIT_DRIVE = 0.3
 
-def cell_node(cell, net):
-    return f"xla.xcell{cell}.{net}"
+LIMITER = "limiting_amp"
+# the limiter's ports in the chain deck: INP INN OUTP OUTN IREF VDD VSS
+LIMITER_NETS = ("lad", "lsm", "lap", "lan", "ila", "vdd", "0")
+NFET = "sky130_fd_pr__nfet_01v8"
 
 
-def cell_ports(cell):
-    inputs = {1: ("lad", "lsm"), 2: ("xla.stage1p", "xla.stage1n"), 3: ("xla.stage2p", "xla.stage2n")}[cell]
-    outputs = {1: ("xla.stage1p", "xla.stage1n"), 2: ("xla.stage2p", "xla.stage2n"), 3: ("lap", "lan")}[cell]
-    return inputs, (cell_node(cell, "n1p"), cell_node(cell, "n1m")), outputs
+class NetlistError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class CellNodes:
+    """Plus and minus nets of one cell's input, node 1 and node 2, as ngspice names them in the chain deck."""
+    inputs: tuple
+    node1: tuple
+    node2: tuple
+
+
+def statements(text):
+    # continuation lines joined; '*' lines and '$' or ';' comments dropped
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"[$;]", raw, maxsplit=1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """Ports and instances (X lines) of every subcircuit in a netlist, names in lower case."""
+    cells = {}
+    name = None
+    for line in statements(text.lower()):
+        words = line.split()
+        if words[0] == ".subckt":
+            name = words[1]
+            cells[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0].startswith(".ends"):
+            name = None
+        elif name and words[0][0] == "x":
+            cells[name][1].append([word for word in words if "=" not in word])
+    return cells
+
+
+def nfets(cells, cell, path, nets):
+    """Gate and channel nets (drain and source, in either order) of every nfet under `cell`, named as ngspice
+    names them from the top."""
+    ports, instances = cells[cell]
+    if len(ports) != len(nets):
+        raise NetlistError(f"subcircuit {cell} has {len(ports)} ports, the deck connects {len(nets)}")
+    outside = dict(zip(ports, nets))
+    name = lambda net: outside.get(net, "0" if net in ("0", "gnd") else f"{path}.{net}")
+    for words in instances:
+        model, pins = words[-1], words[1:-1]
+        if model in cells:
+            yield from nfets(cells, model, f"{path}.{words[0]}", [name(net) for net in pins])
+        elif model == NFET:
+            yield name(pins[1]), {name(pins[0]), name(pins[2])}
+
+
+def limiter_cells(netlist_text, schematic_text):
+    """Nets of the three cells inside the limiter, traced from its input through the nfet pairs.
+
+    The limiter may come as the schematic with its cells extracted, or as one extracted block whose inner nets
+    carry names of its own, so they are found by connection. The channels of the two halves of a pair meet at
+    its tail, and what is left is its drains: Gm1's are node 1, Gm2's are node 2, and node 2 of one cell is
+    the input of the next.
+    """
+    cells = subcircuits(netlist_text)
+    if LIMITER not in cells:
+        cells.update({name: body for name, body in subcircuits(schematic_text).items() if name not in cells})
+    if LIMITER not in cells:
+        raise NetlistError(f"no subcircuit {LIMITER} in the netlist or in circuits/limiting_amp.sp")
+    channels = {}
+    for gate, ends in nfets(cells, LIMITER, "xla", LIMITER_NETS):
+        channels.setdefault(gate, set()).update(ends)
+
+    def drains(pair, seen):
+        plus, minus = (channels.get(gate, set()) for gate in pair)
+        found = []
+        for own, other, gate in ((plus, minus, pair[0]), (minus, plus, pair[1])):
+            left = own - other - seen
+            if len(left) != 1:
+                raise NetlistError(f"the nfets gated by {gate} drain into {sorted(left) or 'no new net'} apart from "
+                                   "their tails, expected one net")
+            found.append(left.pop())
+        # a pair's plus gate drives its minus drain
+        return found[1], found[0]
+
+    inputs, found = LIMITER_NETS[:2], []
+    seen = set(LIMITER_NETS) - set(LIMITER_NETS[2:4])
+    for _ in CELLS:
+        node1 = drains(inputs, seen)
+        seen |= set(node1)
+        node2 = drains(node1, seen)
+        seen |= set(node2)
+        found.append(CellNodes(inputs, node1, node2))
+        inputs = node2
+    if found[-1].node2 != LIMITER_NETS[2:4]:
+        raise NetlistError(f"the last cell drives {found[-1].node2}, not the limiter's outputs {LIMITER_NETS[2:4]}")
+    return tuple(found)
+
+
+def netlist_cells(netlist):
+    """The cells' nets for the netlist file that signoff gives."""
+    return limiter_cells(Path(netlist).read_text(), limiter_schematic())
+
+
+def limiter_schematic():
+    return (ROOT / "circuits" / "limiting_amp.sp").read_text()
+
+
+def voltage(net):
+    # quoted, because an extracted block's net names may hold '/' or '#'
+    return f'v("{net}")'
 
 
 def differential(pair):
-    return f"v({pair[0]}) - v({pair[1]})"
+    return f"{voltage(pair[0])} - {voltage(pair[1])}"
 
 
 def includes(header, netlist):
-    return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT}/circuits/limiting_amp.sp"']
+    lines = [f'.include "{header}"', f'.include "{netlist}"']
+    # a limiter drawn as one block comes in the netlist itself
+    if LIMITER not in subcircuits(Path(netlist).read_text()):
+        lines.append(f'.include "{ROOT}/circuits/limiting_amp.sp"')
+    return lines
 
 
-def chain_deck(header, netlist):
+def chain_deck(header, netlist, cells):
     lines = ["* Signal path in place, without the offset loop, written by model/decks.py"]
     lines += includes(header, netlist)
     lines += [
@@ -64,7 +179,7 @@ def chain_deck(header, netlist):
         "",
         "* series source that drives the limiting operating points",
         "vdrive lsd lad dc 0",
-        "xla lad lsm lap lan ila vdd 0 limiting_amp",
+        f"xla {' '.join(LIMITER_NETS)} {LIMITER}",
         "xbuf lap lan outp outn icml vdd 0 cml_buffer",
         "vlow low 0 0",
         "xlatch outp outn low low comp vdd 0 strongarm_latch",
@@ -85,11 +200,10 @@ def chain_deck(header, netlist):
         "",
         "* differential current into node 1 and node 2 of each cell",
     ]
-    for cell in CELLS:
-        _, node1, node2 = cell_ports(cell)
-        for node, (plus, minus) in (("n1", node1), ("n2", node2)):
-            lines.append(f"i{node}p{cell} 0 {plus} dc 0 ac 0")
-            lines.append(f"i{node}n{cell} {minus} 0 dc 0 ac 0")
+    for index, cell in zip(CELLS, cells):
+        for node, (plus, minus) in (("n1", cell.node1), ("n2", cell.node2)):
+            lines.append(f"i{node}p{index} 0 {plus} dc 0 ac 0")
+            lines.append(f"i{node}n{index} {minus} 0 dc 0 ac 0")
     lines += ["", ".control"] + PREAMBLE
     lines += [
         "op",
@@ -100,29 +214,35 @@ def chain_deck(header, netlist):
         "let levels[3] = v(tiam)",
         "print levels > levels.txt",
     ]
-    lines += [f"save {' '.join(saved_nodes())}", f"ac {SWEEP}"]
-    lines += signal_lets()
+    lines += [f"save {' '.join(saved_nodes(cells))}", f"ac {SWEEP}"]
+    lines += signal_lets(cells)
     lines.append(f"wrdata signal.dat {' '.join(signal_vectors())}")
     lines.append("alter ipd acmag=0")
-    for cell in CELLS:
+    for index, cell in zip(CELLS, cells):
         for node in ("n1", "n2"):
-            lines += [f"alter i{node}p{cell} acmag=0.5", f"alter i{node}n{cell} acmag=0.5", f"ac {SWEEP}"]
-            lines += [f"let v1 = {differential(cell_ports(cell)[1])}", f"let v2 = {differential(cell_ports(cell)[2])}"]
-            lines.append(f"wrdata inject_{node}_{cell}.dat v1 v2")
-            lines += [f"alter i{node}p{cell} acmag=0", f"alter i{node}n{cell} acmag=0"]
+            lines += [f"alter i{node}p{index} acmag=0.5", f"alter i{node}n{index} acmag=0.5", f"ac {SWEEP}"]
+            lines += [f"let v1 = {differential(cell.node1)}", f"let v2 = {differential(cell.node2)}"]
+            lines.append(f"wrdata inject_{node}_{index}.dat v1 v2")
+            lines += [f"alter i{node}p{index} acmag=0", f"alter i{node}n{index} acmag=0"]
     for sign, name in ((1, "plus"), (-1, "minus")):
-        lines += [f"alter vdrive dc={sign * LIMIT_DRIVE}", "op", "let swing = vector(4)"]
-        for index, cell in enumerate(CELLS):
-            lines.append(f"let swing[{index}] = {differential(cell_ports(cell)[2])}")
-        lines += ["let swing[3] = v(outp) - v(outn)", f"print swing > limit_{name}.txt"]
+        lines += [f"alter vdrive dc={sign * LIMIT_DRIVE}", "op"]
+        lines += differentials("swing", [cell.node2 for cell in cells] + [("outp", "outn")])
+        lines.append(f"print swing > limit_{name}.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def saved_nodes():
+def differentials(name, pairs):
+    lines = [f"let {name} = vector({len(pairs)})"]
+    for index, pair in enumerate(pairs):
+        lines.append(f"let {name}[{index}] = {differential(pair)}")
+    return lines
+
+
+def saved_nodes(cells):
     nodes = ["in", "tiam", "lsm", "lad", "lap", "lan", "outp", "outn"]
-    for cell in CELLS:
-        for pair in cell_ports(cell):
+    for cell in cells:
+        for pair in (cell.inputs, cell.node1, cell.node2):
             nodes += list(pair)
     return [f"v({node})" for node in dict.fromkeys(nodes)]
 
@@ -134,12 +254,11 @@ def signal_vectors():
     return vectors + ["v_out"]
 
 
-def signal_lets():
+def signal_lets(cells):
     lines = ["let v_in = v(in)", "let v_tia = v(tiam)", "let v_ls = v(lsm)"]
-    for cell in CELLS:
-        ports = cell_ports(cell)
-        lines += [f"let vin{cell} = {differential(ports[0])}", f"let v1_{cell} = {differential(ports[1])}",
-                  f"let v2_{cell} = {differential(ports[2])}"]
+    for index, cell in zip(CELLS, cells):
+        lines += [f"let vin{index} = {differential(cell.inputs)}", f"let v1_{index} = {differential(cell.node1)}",
+                  f"let v2_{index} = {differential(cell.node2)}"]
     return lines + ["let v_out = v(outp) - v(outn)"]
 
 

@@ -1,4 +1,5 @@
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +11,8 @@ from model.decks import SimulationError
 from model.fit import FitError
 
 FREQ = np.logspace(5, np.log10(20e9), 107)
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def tia_runs(tia, freq=FREQ):
@@ -152,16 +155,61 @@ def test_noise_density_referred_to_the_input():
         fit.input_noise_density(noise_freq, -onoise, ac_freq, z)
 
 
-def test_decks_hold_the_project_rules():
-    chain = decks.chain_deck("header.spice", "cells.spice")
-    for text in (chain, decks.loop_deck("h", "n", 1.46, 0.82, 0.82), decks.receiver_deck("h", "n")):
+def schematic_netlist(tmp_path):
+    # the leaf cells as signoff lists them, from their schematics
+    path = tmp_path / "cells.spice"
+    path.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in ("gain_cell", "la_bias")))
+    return path
+
+
+def test_decks_hold_the_project_rules(tmp_path):
+    netlist = schematic_netlist(tmp_path)
+    cells = decks.netlist_cells(netlist)
+    chain = decks.chain_deck("header.spice", netlist, cells)
+    for text in (chain, decks.loop_deck("h", netlist, 1.46, 0.82, 0.82), decks.receiver_deck("h", netlist)):
         assert "set num_threads=1" in text and "optran 1 1 1 0 1n 0" in text
         assert not any("klu" in line.lower() for line in text.split("\n") if not line.startswith("*"))
         assert text.startswith("* ")
-    assert '.include "header.spice"' in chain and '.include "cells.spice"' in chain
-    for cell in decks.CELLS:
-        assert f"in1p{cell} 0 xla.xcell{cell}.n1p" in chain
-    assert "noise v(outp,outn) ipd" in decks.receiver_deck("h", "n")
+        assert text.count("circuits/limiting_amp.sp") == 1
+    assert '.include "header.spice"' in chain and f'.include "{netlist}"' in chain
+    for index in decks.CELLS:
+        assert f"in1p{index} 0 xla.xcell{index}.n1p" in chain
+    assert 'let v1_2 = v("xla.xcell2.n1p") - v("xla.xcell2.n1m")' in chain
+    assert "noise v(outp,outn) ipd" in decks.receiver_deck("h", netlist)
+
+
+def test_schematic_limiter_nets(tmp_path):
+    cells = decks.netlist_cells(schematic_netlist(tmp_path))
+    assert [cell.inputs for cell in cells] == [("lad", "lsm"), ("xla.stage1p", "xla.stage1n"),
+                                               ("xla.stage2p", "xla.stage2n")]
+    assert [cell.node1 for cell in cells] == [(f"xla.xcell{index}.n1p", f"xla.xcell{index}.n1m") for index in (1, 2, 3)]
+    assert cells[-1].node2 == ("lap", "lan")
+
+
+def test_flat_extracted_limiter_nets(tmp_path):
+    # one extracted block: names of its own, fingers with drain and source either way round, dummies
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "model_limiter_flat.spice").read_text())
+    cells = decks.netlist_cells(netlist)
+    assert [cell.node1 for cell in cells] == [(f"xla.gain_cell_{index}/n1p", f"xla.gain_cell_{index}/a_52_33#")
+                                              for index in (0, 1, 2)]
+    assert [cell.node2 for cell in cells] == [("xla.a_410_120#", "xla.a_410_180#"), ("xla.stage2p", "xla.stage2n"),
+                                              ("lap", "lan")]
+    chain = decks.chain_deck("h", netlist, cells)
+    assert "circuits/limiting_amp.sp" not in chain
+    assert 'let vin2 = v("xla.a_410_120#") - v("xla.a_410_180#")' in chain
+
+
+def test_limiter_with_an_unknown_device_on_its_input_fails():
+    text = (CASES / "model_limiter_flat.spice").read_text().replace(
+        ".ends", "X99 extra INP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends")
+    with pytest.raises(decks.NetlistError, match="gated by lad"):
+        decks.limiter_cells(text, "")
+
+
+def test_limiter_missing_fails():
+    with pytest.raises(decks.NetlistError, match="no subcircuit limiting_amp"):
+        decks.limiter_cells("* empty\n", "* empty\n")
 
 
 @pytest.mark.parametrize("body", [".include nofile.inc\n", "r1 a 0 1k\n.control\nop\nwrdata out.dat v(nothere)\n.endc\n"])
