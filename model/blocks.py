@@ -60,6 +60,7 @@ class GainCell:
     """Active-feedback cell: Gm1 into node 1 (R1, C1), Gm2 into node 2 (R2, C2), Gmf from node 2 back to node 1.
 
     V_L is the static differential output swing, where the Gm2 pair has switched its whole tail into R2.
+    I_1 and I_f are the tails that the Gm1 and Gmf pairs can steer at most.
     """
     Gm1: float
     Gm2: float
@@ -69,6 +70,8 @@ class GainCell:
     C1: float
     C2: float
     V_L: float = math.inf
+    I_1: float = math.inf
+    I_f: float = math.inf
 
     @property
     def loop(self):
@@ -96,11 +99,17 @@ class GainCell:
         return self.A0 / (1 + 2 * self.zeta * s / self.wn + (s / self.wn) ** 2)
 
     def derivatives(self, v_in, v1, v2):
-        # Gm2's pair steers at most its tail current I_2, so node 2 limits at V_L
-        i2 = self.I_2 * np.tanh(self.Gm2 * v1 / self.I_2) if math.isfinite(self.V_L) else self.Gm2 * v1
-        dv1 = (self.Gm1 * v_in - v1 / self.R1 - self.Gmf * v2) / self.C1
+        i1 = steered(self.Gm1 * v_in, self.I_1)
+        i2 = steered(self.Gm2 * v1, self.I_2)
+        feedback = steered(self.Gmf * v2, self.I_f)
+        dv1 = (i1 - v1 / self.R1 - feedback) / self.C1
         dv2 = (i2 - v2 / self.R2) / self.C2
         return dv1, dv2
+
+
+def steered(linear, tail):
+    # a differential pair passes gm v while small and at most its whole tail
+    return tail * np.tanh(linear / tail) if math.isfinite(tail) else linear
 
 
 @dataclass(frozen=True)

@@ -19,6 +19,9 @@ MAIN_SINK = "34u"
 
 # Differential input of the first cell for the limiting operating points, far beyond its linear range
 LIMIT_DRIVE = 0.3
+# DC current into each side of one cell's node 2, about 0.6 V across it at tt, where its Gmf pair has steered
+# most of its tail
+FEEDBACK_DRIVE = "0.4m"
 
 LIMITER = "limiting_amp"
 # the limiter's ports in the chain deck: INP INN OUTP OUTN IREF VDD VSS
@@ -224,10 +227,18 @@ def chain_deck(header, netlist, cells):
             lines += [f"let v1 = {differential(cell.node1)}", f"let v2 = {differential(cell.node2)}"]
             lines.append(f"wrdata inject_{node}_{index}.dat v1 v2")
             lines += [f"alter i{node}p{index} acmag=0", f"alter i{node}n{index} acmag=0"]
+    lines.append("* Gmf's tail: node 2 of one cell driven hard, its input balanced")
+    for index, cell in zip(CELLS, cells):
+        lines += [f"alter in2p{index} dc={FEEDBACK_DRIVE}", f"alter in2n{index} dc={FEEDBACK_DRIVE}", "op"]
+        lines += differentials("feedback", [cell.inputs, cell.node1, cell.node2])
+        lines += [f"print feedback > feedback_{index}.txt", f"alter in2p{index} dc=0", f"alter in2n{index} dc=0"]
+    lines.append("* limited swings, and Gm1's tail from node 1 with the input far beyond its linear range")
     for sign, name in ((1, "plus"), (-1, "minus")):
         lines += [f"alter vdrive dc={sign * LIMIT_DRIVE}", "op"]
         lines += differentials("swing", [cell.node2 for cell in cells] + [("outp", "outn")])
         lines.append(f"print swing > limit_{name}.txt")
+        lines += differentials("nodes", [pair for cell in cells for pair in (cell.inputs, cell.node1, cell.node2)])
+        lines.append(f"print nodes > nodes_{name}.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -1,10 +1,11 @@
 """Fits of the blocks' equations to the decks' outputs."""
 
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from dowel.wrdata import DataError, read_lines, read_table
 from model.blocks import Buffer, GainCell, LevelShift, OffsetLoop, Tia, laplace
@@ -202,6 +203,40 @@ def limit_swings(folder):
     return swings
 
 
+def tail(name, current, linear):
+    """Tail I of a pair that passes `current` where a linear one would pass `linear`: I tanh(linear / I) = current."""
+    if not (math.isfinite(current) and math.isfinite(linear) and current * linear > 0):
+        raise FitError(f"{name}: the pair passes {current * 1e6:.4g} uA against {linear * 1e6:.4g} uA if linear, "
+                       "not of the same sign")
+    current, linear = abs(current), abs(linear)
+    if current >= linear * (1 - 1e-6):
+        raise FitError(f"{name}: the pair passes {current * 1e6:.4g} uA, no less than {linear * 1e6:.4g} uA if "
+                       "linear, so it does not limit there")
+    return brentq(lambda tail: tail * math.tanh(linear / tail) - current, current, 1e6 * linear, xtol=1e-15,
+                  rtol=1e-12)
+
+
+def tail_limits(folder, cells):
+    """Gm1 and Gmf tails of each fitted cell, from the operating points of the chain deck.
+
+    feedback_K.txt: node 2 of cell K driven hard, so Gmf passes Gm1 vin - v1 / R1 into node 1.
+    nodes_plus.txt and nodes_minus.txt: the chain limiting, so Gm1 passes v1 / R1 plus Gmf's share.
+    """
+    folder = Path(folder)
+    limited = [read_print(folder / f"nodes_{name}.txt", "nodes", 3 * len(cells)) for name in ("plus", "minus")]
+    found = []
+    for index, cell in enumerate(cells):
+        v_in, v1, v2 = read_print(folder / f"feedback_{CELLS[index]}.txt", "feedback", 3)
+        I_f = tail(f"cell {CELLS[index]} Gmf", cell.Gm1 * v_in - v1 / cell.R1, cell.Gmf * v2)
+        steered = []
+        for nodes in limited:
+            v_in, v1, v2 = nodes[3 * index:3 * index + 3]
+            feedback = I_f * math.tanh(cell.Gmf * v2 / I_f)
+            steered.append(tail(f"cell {CELLS[index]} Gm1", v1 / cell.R1 + feedback, cell.Gm1 * v_in))
+        found.append(replace(cell, I_1=sum(steered) / len(steered), I_f=I_f))
+    return found
+
+
 def receiver(folder):
     folder = Path(folder)
     signal = read_table(folder / "signal.dat", "frequency")
@@ -219,6 +254,7 @@ def receiver(folder):
         v_in, v1, v2 = (signal.complex(f"{name}{index}") for name in ("vin", "v1_", "v2_"))
         cells.append(fit_cell(index, freq, (v_in, v1), (node1.complex("v1"), node1.complex("v2")),
                               (node2.complex("v1"), node2.complex("v2")), v2 / v_in, swings[index - 1]))
+    cells = tail_limits(folder, cells)
     buffer = fit_buffer(freq, signal.complex(f"v2_{CELLS[-1]}"), signal.complex("v_out"), swings[-1])
     loop_table = read_table(folder / "loop.dat", "frequency")
     loop = fit_loop(loop_table.scale, loop_table.complex("g"))

@@ -107,7 +107,8 @@ class Receiver:
         for index, cell in enumerate(self.cells, 1):
             parts.append(f"cell {index} Gm1 {cell.Gm1 * 1e3:.3f} mS, Gm2 {cell.Gm2 * 1e3:.3f} mS, "
                          f"Gmf {cell.Gmf * 1e3:.4f} mS, R1 {cell.R1:.0f}, R2 {cell.R2:.0f} Ohm, "
-                         f"C1 {cell.C1 * 1e15:.1f}, C2 {cell.C2 * 1e15:.1f} fF, V_L {cell.V_L:.3f} V: "
+                         f"C1 {cell.C1 * 1e15:.1f}, C2 {cell.C2 * 1e15:.1f} fF, V_L {cell.V_L:.3f} V, tails "
+                         f"I_1 {cell.I_1 * 1e6:.0f}, I_2 {cell.I_2 * 1e6:.0f}, I_f {cell.I_f * 1e6:.0f} uA: "
                          f"A0 {cell.A0:.3f}, fn {cell.wn / 2 / math.pi / 1e9:.3f} GHz, zeta {cell.zeta:.3f}")
         parts.append(f"buffer A_B {buffer.A_B:.3f}, f_B {buffer.f_B / 1e9:.2f} GHz, V_L {buffer.V_L:.3f} V")
         parts.append(f"loop G0 {loop.G0 * 1e3:.4g} mS, f_i {loop.f_i:.4g} Hz, f_p1 {loop.f_p1 / 1e6:.3g} MHz, "

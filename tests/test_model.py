@@ -208,6 +208,23 @@ def test_limited_cell_settles_at_its_swing():
     assert small[-1] == pytest.approx(1e-4 * cell.A0, rel=1e-3)
 
 
+def test_gm1_limits_at_its_own_tail():
+    # Gmf and Gm2 linear: V1 settles at R1 I_1 for a large input, and V2 at Gm2 R2 V1 / (1 + loop)
+    cell = GainCell(Gm1=2e-3, Gm2=1.5e-3, Gmf=0.3e-3, R1=1250, R2=1250, C1=50e-15, C2=80e-15, I_1=200e-6)
+    output = integrate_cell(cell, np.full(3000, 1.0), 1e-12)
+    assert output[-1] == pytest.approx(1250 * 200e-6 * 1.5e-3 * 1250 / (1 + cell.loop), rel=1e-3)
+    small = integrate_cell(cell, np.full(3000, 1e-4), 1e-12)
+    assert small[-1] == pytest.approx(1e-4 * cell.A0, rel=1e-3)
+
+
+def test_gmf_limits_at_its_own_tail():
+    # Gm1 and Gm2 linear and the feedback steered fully: V1 = R1 (Gm1 v - I_f), V2 = Gm2 R2 V1
+    cell = GainCell(Gm1=2e-3, Gm2=1.5e-3, Gmf=0.3e-3, R1=1250, R2=1250, C1=50e-15, C2=80e-15, I_f=10e-6)
+    drive = 0.5
+    output = integrate_cell(cell, np.full(3000, drive), 1e-12)
+    assert output[-1] == pytest.approx(1.5e-3 * 1250 * 1250 * (2e-3 * drive - 10e-6), rel=1e-3)
+
+
 def test_jitter_of_shifted_crossings():
     time = np.arange(0, 8e-9, 1e-12)
     square = np.sin(math.pi * time / 1e-9)

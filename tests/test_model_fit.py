@@ -1,3 +1,4 @@
+import math
 import shutil
 from pathlib import Path
 
@@ -210,6 +211,43 @@ def test_limiter_with_an_unknown_device_on_its_input_fails():
 def test_limiter_missing_fails():
     with pytest.raises(decks.NetlistError, match="no subcircuit limiting_amp"):
         decks.limiter_cells("* empty\n", "* empty\n")
+
+
+# Tails of the pairs
+
+def test_tail_of_a_pair():
+    # a 100 uA tail at a linear current of 150 uA passes 100 tanh(1.5) = 90.51 uA
+    assert fit.tail("pair", 100e-6 * math.tanh(1.5), 150e-6) == pytest.approx(100e-6, rel=1e-9)
+    assert fit.tail("pair", -100e-6 * math.tanh(1.5), -150e-6) == pytest.approx(100e-6, rel=1e-9)
+    with pytest.raises(FitError, match="same sign"):
+        fit.tail("pair", 90e-6, -150e-6)
+    with pytest.raises(FitError, match="does not limit"):
+        fit.tail("pair", 150e-6, 150e-6)
+
+
+def write_print(path, name, values):
+    path.write_text(f"Index   {name}\n" + "".join(f"{index}\t{value:.10e}\n" for index, value in enumerate(values)))
+
+
+def test_tails_from_the_operating_points(tmp_path):
+    cell = GainCell(Gm1=2e-3, Gm2=2e-3, Gmf=0.5e-3, R1=1e3, R2=1e3, C1=5e-15, C2=5e-15, V_L=0.4)
+    # hand-computed: Gmf at 0.6 V passes 100 uA tanh(3) = 99.505 uA, so V1 = -0.099505 V; with 0.3 V in and
+    # -0.4 V out, Gm1 passes 300 uA tanh(2) = 289.21 uA and Gmf -100 uA tanh(2) = -96.403 uA, so V1 = 0.38561 V
+    for index in (1, 2, 3):
+        write_print(tmp_path / f"feedback_{index}.txt", "feedback", [0.0, -0.0995055, 0.6])
+    for name in ("plus", "minus"):
+        write_print(tmp_path / f"nodes_{name}.txt", "nodes", [0.3, 0.3856142, -0.4] * 3)
+    found = fit.tail_limits(tmp_path, [cell] * 3)
+    for fitted in found:
+        assert fitted.I_f == pytest.approx(100e-6, rel=1e-5)
+        assert fitted.I_1 == pytest.approx(300e-6, rel=1e-4)
+        assert fitted.Gm1 == cell.Gm1 and fitted.V_L == cell.V_L
+    write_print(tmp_path / "feedback_2.txt", "feedback", [0.0, 0.0995055, 0.6])
+    with pytest.raises(FitError, match="cell 2 Gmf"):
+        fit.tail_limits(tmp_path, [cell] * 3)
+    (tmp_path / "nodes_minus.txt").unlink()
+    with pytest.raises(DataError, match="missing"):
+        fit.tail_limits(tmp_path, [cell] * 3)
 
 
 @pytest.mark.parametrize("body", [".include nofile.inc\n", "r1 a 0 1k\n.control\nop\nwrdata out.dat v(nothere)\n.endc\n"])
