@@ -21,8 +21,6 @@ PATTERNS = {"PRBS7": prbs7(2 ** 7 - 1), "PRBS15": prbs15(2 ** 15 - 1)}
 AMPLITUDE = 20e-6
 # Dashed curves near the sensitivity, where the bathtub has walls worth seeing
 NEAR_SENSITIVITY = 5e-6
-# The cell's input-referred offset, 1 sigma over 30 seeds of the cell bench at tt
-CELL_OFFSET_SIGMA = 3.1e-3
 PLOTTED_UI = 0.6
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 
@@ -55,9 +53,6 @@ def corner_figures(folder):
     time, output = receiver.limited_waveform(PATTERNS["PRBS7"], AMPLITUDE)
     figures["PRBS7_limited_jitter_ui"] = jitter_ui(time, output)
     figures["limited_swing_v"] = float(np.max(np.abs(output)))
-    offset = receiver.input_offset(CELL_OFFSET_SIGMA)
-    figures["open_loop_offset_ua"] = offset * 1e6
-    figures["closed_loop_offset_ua"] = offset / (1 + receiver.loop_gain_dc()) * 1e6
     return figures, curves
 
 

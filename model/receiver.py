@@ -54,15 +54,6 @@ class Receiver:
         density = (input_density * np.abs(self.transimpedance(freq))) ** 2
         return math.sqrt(measure.integrate_density(freq, density, low or freq[0], high or freq[-1]))
 
-    def input_offset(self, cell_sigma):
-        # each cell's offset referred to the photocurrent through the gain ahead of it
-        gain = abs(self.tia.R_T * self.level_shift.H0)
-        total = 0.0
-        for cell in self.cells:
-            total += (cell_sigma / gain) ** 2
-            gain *= cell.A0
-        return math.sqrt(total)
-
     def loop_gain_dc(self):
         return float(np.abs(self.forward(np.array([1.0])) * self.loop.response(np.array([1.0])))[0])
 

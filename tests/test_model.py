@@ -112,15 +112,6 @@ def test_receiver_sign_and_loop():
     assert receiver.figures()["lf_cutoff_mhz"] == pytest.approx(100 * (1 + abs(middle) * 0.1) / 1e6, rel=0.02)
 
 
-def test_input_offset_refers_each_cell_through_the_gain_ahead():
-    cell = GainCell(Gm1=2e-3, Gm2=1e-3, Gmf=0.0, R1=1e3, R2=2e3, C1=1e-15, C2=1e-15)  # A0 = 4
-    receiver = Receiver(tia=Tia(A=1e6, T_A=1e-12, R_F=1e3, C_T=1e-15), level_shift=FLAT_SHIFT,
-                        cells=(cell, cell, cell), buffer=Buffer(A_B=1.0, f_B=1e10), loop=SLOW_LOOP)
-    sigma = 3e-3
-    expected = sigma / receiver.tia.R_T * math.sqrt(1 + 1 / 16 + 1 / 256)
-    assert receiver.input_offset(sigma) == pytest.approx(expected, rel=1e-9)
-
-
 def test_flat_receiver_waveform_follows_the_bits():
     receiver = Receiver(tia=single_pole_tia(1e9), level_shift=FLAT_SHIFT, cells=(), buffer=Buffer(A_B=1.0, f_B=1e12),
                         loop=SLOW_LOOP)
