@@ -11,13 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from dowel.measure import MeasureError
-from dowel.prbs import prbs7, prbs15
 from dowel.wrdata import DataError
 from model import ber, bench, fit
+from model.ber import PATTERNS
 from model.fit import FitError
 from model.receiver import SAMPLES_PER_BIT, jitter_ui
 
-PATTERNS = {"PRBS7": prbs7(2 ** 7 - 1), "PRBS15": prbs15(2 ** 15 - 1)}
 AMPLITUDE = 20e-6
 # Dashed curves near the sensitivity, where the bathtub has walls worth seeing
 NEAR_SENSITIVITY = 5e-6
@@ -33,9 +32,12 @@ def corner_figures(folder):
                "output_noise_mv": sigma * 1e3,
                "input_noise_ua": sigma / abs(receiver.transimpedance(np.array([30e6]))[0]) * 1e6}
     curves = {}
+    threshold = bench.INPUT_OFFSET * receiver.midband()
     for name, bits in PATTERNS.items():
         eye = receiver.unit_eye(bits)
         figures[f"{name}_sensitivity_uapp"] = ber.sensitivity(eye, sigma) * 1e6
+        figures[f"{name}_sensitivity_offset_uapp"] = max(ber.sensitivity(eye, sigma, sign * threshold)
+                                                         for sign in (1, -1)) * 1e6
         best, curve = ber.best_delay(eye, sigma, AMPLITUDE)
         edges = ber.opening_edges(curve, best)
         if edges is None:

@@ -12,6 +12,9 @@ from model.decks import NetlistError, SimulationError
 from model.fit import FitError
 
 FIGURES = ("bandwidth_error_pct", "sensitivity_uapp", "bandwidth_mhz")
+# The decision threshold is put this far off the signal's middle, referred to the input: the residual offset
+# that the specification allows at mean plus 3 sigma.
+INPUT_OFFSET = 2e-6
 
 
 def run_decks(folder, header, netlist):
@@ -31,17 +34,28 @@ def transistors(folder):
     return found, noise.scale, density
 
 
+def sensitivities(receiver, sigma, offset=INPUT_OFFSET):
+    """Worst sensitivity over PRBS7 and PRBS15 with the threshold at plus and minus the offset, and each case."""
+    eyes = {name: receiver.unit_eye(bits) for name, bits in ber.PATTERNS.items()}
+    return ber.worst_sensitivity(eyes, sigma, offset * receiver.midband())
+
+
 def figures(folder):
     receiver = fit.receiver(folder)
     found, noise_freq, density = transistors(folder)
     model_bandwidth = receiver.bandwidth_mhz()
     error = abs(model_bandwidth - found["bandwidth_mhz"]) / found["bandwidth_mhz"] * 100
     sigma = receiver.output_noise(noise_freq, density)
-    sensitivity = ber.sensitivity(receiver.unit_eye(ber.PRBS7_BITS), sigma)
+    (worst, pattern, sign), cases = sensitivities(receiver, sigma)
+    each = ", ".join(f"{name} {offset * INPUT_OFFSET * 1e6:+.0f} uA {value * 1e6:.3f}"
+                     for (name, offset), value in cases.items())
     notes = [f"transistors {found['bandwidth_mhz']:.1f} MHz, {found['transimpedance_dbohm']:.2f} dBOhm; "
              f"model {receiver.transimpedance_dbohm():.2f} dBOhm; output noise {sigma * 1e3:.3f} mV rms",
+             f"sensitivity_uapp is the worst of PRBS7 and PRBS15 with the threshold at plus and minus "
+             f"{INPUT_OFFSET * 1e6:.0f} uA of input offset ({each} uApp), here {pattern} at "
+             f"{sign * INPUT_OFFSET * 1e6:+.0f} uA",
              receiver.summary()]
-    return {"bandwidth_error_pct": error, "sensitivity_uapp": sensitivity * 1e6, "bandwidth_mhz": model_bandwidth}, notes
+    return {"bandwidth_error_pct": error, "sensitivity_uapp": worst * 1e6, "bandwidth_mhz": model_bandwidth}, notes
 
 
 def main():

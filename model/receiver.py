@@ -13,6 +13,7 @@ SAMPLES_PER_BIT = 64
 # sampling delays searched for the eye, in bits after the bit's start at the input
 WINDOW_BITS = 4
 FREQUENCIES = np.logspace(3, 10.5, 751)
+MIDBAND = measure.MIDBAND_FREQUENCY
 
 
 @dataclass(frozen=True)
@@ -38,7 +39,8 @@ class Receiver:
         return 1 / (1 + forward * self.loop.response(freq))
 
     def transimpedance(self, freq):
-        return self.forward(freq) * self.loop_factor(freq)
+        forward = self.forward(freq)
+        return forward / (1 + forward * self.loop.response(freq))
 
     def figures(self):
         return measure.ac_figures(FREQUENCIES, self.transimpedance(FREQUENCIES))
@@ -48,6 +50,9 @@ class Receiver:
 
     def transimpedance_dbohm(self):
         return self.figures()["transimpedance_dbohm"]
+
+    def midband(self):
+        return float(np.abs(self.transimpedance(np.array([MIDBAND]))[0]))
 
     def output_noise(self, freq, input_density, low=None, high=None):
         # input-referred density from .noise, through the model to the output, over the whole noise sweep
@@ -69,10 +74,12 @@ class Receiver:
     def unit_eye(self, bits, samples_per_bit=SAMPLES_PER_BIT, window=WINDOW_BITS):
         """Sign of each bit and the output in its window, row k holding the samples from the start of bit k on."""
         waveform = self.unit_waveform(bits, samples_per_bit)
-        count = len(bits)
-        index = (np.arange(count)[:, None] * samples_per_bit + np.arange(window * samples_per_bit)[None, :])
+        width = window * samples_per_bit
+        wrapped = np.concatenate([waveform, np.resize(waveform, width)])
+        # rows are views into the wrapped waveform, so PRBS15 costs no copy
+        rows = np.lib.stride_tricks.sliding_window_view(wrapped, width)[::samples_per_bit][:len(bits)]
         signs = np.where(np.asarray(bits) == 1, 1.0, -1.0)
-        return signs, waveform[index % len(waveform)]
+        return signs, rows
 
     def limited_waveform(self, bits, amplitude, samples_per_bit=SAMPLES_PER_BIT, periods=2):
         """Output for an NRZ of the given peak-to-peak amplitude, with every cell and the buffer limiting.

@@ -11,6 +11,8 @@ from model.receiver import Receiver, integrate_cell, jitter_ui
 FLAT_SHIFT = LevelShift(H0=1.0, H_inf=1.0, tau_p=1e-9)
 # loop cutoff near 100 kHz for a forward gain of 1e4 Ohm: 100 Hz times (1 + 1e4 x 0.1 S)
 SLOW_LOOP = OffsetLoop(G0=0.1, f_i=100.0, f_p1=1e15, f_p2=1e15)
+# a loop far too weak to act, for responses without a lower cutoff
+NO_LOOP = OffsetLoop(G0=1e-15, f_i=1.0, f_p1=1e15, f_p2=1e15)
 
 
 def single_pole_tia(f_pole, R_F=1e4, A=1e4):
@@ -112,6 +114,12 @@ def test_receiver_sign_and_loop():
     assert receiver.figures()["lf_cutoff_mhz"] == pytest.approx(100 * (1 + abs(middle) * 0.1) / 1e6, rel=0.02)
 
 
+def test_midband_of_the_receiver():
+    receiver = Receiver(tia=single_pole_tia(10e9), level_shift=FLAT_SHIFT, cells=(double_pole_cell(50e9),),
+                        buffer=Buffer(A_B=2.0, f_B=1e15), loop=NO_LOOP)
+    assert receiver.midband() == pytest.approx(receiver.tia.R_T * 1.0 * 2.0, rel=1e-4)
+
+
 def test_flat_receiver_waveform_follows_the_bits():
     receiver = Receiver(tia=single_pole_tia(1e9), level_shift=FLAT_SHIFT, cells=(), buffer=Buffer(A_B=1.0, f_B=1e12),
                         loop=SLOW_LOOP)
@@ -153,6 +161,47 @@ def test_sensitivity_of_an_open_eye():
     assert found == pytest.approx(2 * ber.q_for_ber(1e-12) * sigma / Z0, rel=1e-6)
 
 
+def flat_eye(signs, Z0):
+    # every sample at 0.5 Z0 per ampere of peak-to-peak input
+    signs = np.array(signs, dtype=float)
+    return signs, 0.5 * Z0 * np.stack([signs, 0.9 * signs], axis=1)
+
+
+def test_sensitivity_with_the_threshold_off_the_middle():
+    # Three bits of one sign lose margin V and one gains it, far beyond the noise: 3/4 Q((0.5 A Z0 - V) / sigma)
+    # meets the target, so A = 2 (q(4e-12 / 3) sigma + V) / Z0. The other sign leaves one bit of four.
+    Z0, sigma, threshold = 1e5, 20e-3, 0.2
+    eye = flat_eye([1, 1, -1, 1], Z0)
+    above = 2 * (ber.q_for_ber(4e-12 / 3) * sigma + threshold) / Z0
+    below = 2 * (ber.q_for_ber(4e-12) * sigma + threshold) / Z0
+    assert ber.sensitivity(eye, sigma, threshold) == pytest.approx(above, rel=1e-6)
+    assert ber.sensitivity(eye, sigma, -threshold) == pytest.approx(below, rel=1e-6)
+    assert above > below * 1.005
+
+
+@pytest.mark.parametrize("order", [("wide", "narrow"), ("narrow", "wide")])
+def test_worst_sensitivity_takes_the_worse_eye_and_sign(order):
+    Z0, sigma, threshold = 1e5, 20e-3, 0.2
+    eyes = {"wide": flat_eye([1, 1, -1, 1], Z0), "narrow": flat_eye([-1, -1, 1, -1], 0.8 * Z0)}
+    (value, name, sign), cases = ber.worst_sensitivity({key: eyes[key] for key in order}, sigma, threshold)
+    # the narrow eye has three bits of minus sign, which a threshold below the middle hurts
+    assert (name, sign) == ("narrow", -1.0)
+    assert value == pytest.approx(2 * (ber.q_for_ber(4e-12 / 3) * sigma + threshold) / (0.8 * Z0), rel=1e-6)
+    assert len(cases) == 4 and value == max(cases.values())
+
+
+def test_sensitivity_sums_every_bit_that_matters():
+    # 4000 bits at one margin and 4000 at a margin 2% higher: the second half adds almost as much as the first,
+    # so the kept bits must grow past the first 256 of each sign
+    count, Z0, sigma = 4000, 1e5, 20e-3
+    signs = np.tile([1.0, -1.0], count)
+    scale = np.repeat([1.0, 1.02], count)
+    eye = (signs, (0.5 * Z0 * signs * scale)[:, None])
+    found = ber.sensitivity(eye, sigma)
+    everything = ber.log_bathtub(ber.margins(eye, found), sigma)[0]
+    assert everything == pytest.approx(math.log(1e-12), abs=2e-3)
+
+
 def test_closed_eye_has_no_sensitivity():
     signs = np.array([1.0, -1.0])
     samples = np.array([[1.0, -1.0], [1.0, -1.0]])
@@ -187,6 +236,8 @@ def test_opening_refuses_a_bathtub_without_walls():
 def test_noise_density_must_be_positive():
     with pytest.raises(MeasureError, match="not positive"):
         ber.log_bathtub(np.ones((2, 2)), 0.0)
+    with pytest.raises(MeasureError, match="not positive"):
+        ber.sensitivity(flat_eye([1, -1], 1e5), 0.0)
 
 
 def test_limited_cell_settles_at_its_swing():
