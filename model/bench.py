@@ -34,6 +34,10 @@ def transistors(folder):
     return found, noise.scale, density
 
 
+def agreement_pct(model_mhz, transistors_mhz):
+    return abs(model_mhz - transistors_mhz) / transistors_mhz * 100
+
+
 def sensitivities(receiver, sigma, offset=INPUT_OFFSET):
     """Worst sensitivity over PRBS7 and PRBS15 with the threshold at plus and minus the offset, and each case."""
     eyes = {name: receiver.unit_eye(bits) for name, bits in ber.PATTERNS.items()}
@@ -44,7 +48,6 @@ def figures(folder):
     receiver = fit.receiver(folder)
     found, noise_freq, density = transistors(folder)
     model_bandwidth = receiver.bandwidth_mhz()
-    error = abs(model_bandwidth - found["bandwidth_mhz"]) / found["bandwidth_mhz"] * 100
     sigma = receiver.output_noise(noise_freq, density)
     (worst, pattern, sign), cases = sensitivities(receiver, sigma)
     each = ", ".join(f"{name} {offset * INPUT_OFFSET * 1e6:+.0f} uA {value * 1e6:.3f}"
@@ -55,7 +58,8 @@ def figures(folder):
              f"{INPUT_OFFSET * 1e6:.0f} uA of input offset ({each} uApp), here {pattern} at "
              f"{sign * INPUT_OFFSET * 1e6:+.0f} uA",
              receiver.summary()]
-    return {"bandwidth_error_pct": error, "sensitivity_uapp": worst * 1e6, "bandwidth_mhz": model_bandwidth}, notes
+    return {"bandwidth_error_pct": agreement_pct(model_bandwidth, found["bandwidth_mhz"]),
+            "sensitivity_uapp": worst * 1e6, "bandwidth_mhz": model_bandwidth}, notes
 
 
 def main():

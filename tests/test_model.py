@@ -114,6 +114,19 @@ def test_receiver_sign_and_loop():
     assert receiver.figures()["lf_cutoff_mhz"] == pytest.approx(100 * (1 + abs(middle) * 0.1) / 1e6, rel=0.02)
 
 
+def test_output_noise_of_white_noise_through_one_pole():
+    # i^2 R^2 over one pole integrates to i^2 R^2 f_p (atan(f_high / f_p) - atan(f_low / f_p)), near (pi / 2) f_p
+    f_pole, density = 1e9, 1e-12
+    receiver = Receiver(tia=single_pole_tia(f_pole), level_shift=FLAT_SHIFT, cells=(),
+                        buffer=Buffer(A_B=1.0, f_B=1e15), loop=NO_LOOP)
+    freq = np.logspace(3, 12, 181)
+    expected = density * receiver.tia.R_T * math.sqrt(math.pi / 2 * f_pole)
+    assert receiver.output_noise(freq, np.full(len(freq), density)) == pytest.approx(expected, rel=2e-3)
+    # from 10 MHz to 100 MHz the pole is still far, so the band is flat
+    flat = density * receiver.tia.R_T * math.sqrt(90e6)
+    assert receiver.output_noise(freq, np.full(len(freq), density), 10e6, 100e6) == pytest.approx(flat, rel=2e-3)
+
+
 def test_midband_of_the_receiver():
     receiver = Receiver(tia=single_pole_tia(10e9), level_shift=FLAT_SHIFT, cells=(double_pole_cell(50e9),),
                         buffer=Buffer(A_B=2.0, f_B=1e15), loop=NO_LOOP)

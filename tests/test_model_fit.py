@@ -1,12 +1,14 @@
 import math
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dowel.wrdata import DataError
-from model import bench, decks, fit
+from model import ber, bench, decks, fit
 from model.blocks import Buffer, GainCell, LevelShift, OffsetLoop, Tia, laplace
 from model.decks import SimulationError
 from model.fit import FitError
@@ -248,6 +250,63 @@ def test_tails_from_the_operating_points(tmp_path):
     (tmp_path / "nodes_minus.txt").unlink()
     with pytest.raises(DataError, match="missing"):
         fit.tail_limits(tmp_path, [cell] * 3)
+
+
+# The bench's figures on a run folder of known blocks (tests/cases/model_run/generate.py)
+
+def test_agreement_in_both_orders():
+    assert bench.agreement_pct(1100.0, 1000.0) == pytest.approx(10.0, rel=1e-12)
+    assert bench.agreement_pct(1000.0, 1100.0) == pytest.approx(100 / 11, rel=1e-12)
+    assert bench.agreement_pct(1000.0, 1000.0) == 0.0
+
+
+def test_known_run_is_current(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "model_run" / "generate.py"), str(tmp_path)], check=True)
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written == sorted(path.name for path in (CASES / "model_run").iterdir() if path.suffix != ".py")
+    for name in written:
+        assert (tmp_path / name).read_text() == (CASES / "model_run" / name).read_text(), name
+
+
+def test_bench_figures_of_a_known_run():
+    found, notes = bench.figures(CASES / "model_run")
+    # one pole at 1 GHz against 900 MHz, each read against its level at 30 MHz
+    edge = math.sqrt(1 + 2 * (30e6 / 1e9) ** 2)
+    assert found["bandwidth_mhz"] == pytest.approx(1000 * edge, rel=1e-3)
+    assert found["bandwidth_error_pct"] == pytest.approx(100 / 9, abs=0.1)
+    # white 7.8 pA/rtHz through one pole at 1 GHz from 1 MHz to 10 GHz, and 2 uA at the threshold: half the bits
+    # lose that margin, so A = 2 (q(2e-12) sigma + 2 uA); PRBS7's extra one and the ISI add about 1%
+    sigma = 7.8e-12 * math.sqrt(1e9 * (math.atan(10) - math.atan(1e-3)))
+    expected = 2 * (ber.q_for_ber(2e-12) * sigma + 2e-6) * 1e6
+    assert found["sensitivity_uapp"] == pytest.approx(expected, rel=0.015)
+    assert "PRBS7" in notes[1] and "PRBS15" in notes[1] and "2 uA" in notes[1]
+
+
+def test_output_noise_of_a_known_run():
+    receiver = fit.receiver(CASES / "model_run")
+    _, freq, density = bench.transistors(CASES / "model_run")
+    assert density == pytest.approx(np.full(len(freq), 7.8e-12), rel=1e-6)
+    sigma = 7.8e-12 * math.sqrt(1e9 * (math.atan(10) - math.atan(1e-3)))
+    assert receiver.output_noise(freq, density) == pytest.approx(sigma * receiver.midband(), rel=2e-3)
+
+
+def test_tails_of_a_known_run():
+    for cell in fit.receiver(CASES / "model_run").cells:
+        assert cell.I_1 == pytest.approx(300e-6, rel=1e-6) and cell.I_f == pytest.approx(100e-6, rel=1e-6)
+        assert cell.I_2 == pytest.approx(400e-6, rel=1e-6)
+
+
+def test_bench_figures_with_a_garbled_run(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "model_run", run)
+    text = (run / "noise.dat").read_text().split("\n")
+    text[5] = text[5].replace("e-", "x-", 1)
+    (run / "noise.dat").write_text("\n".join(text))
+    with pytest.raises(DataError, match="not a number"):
+        bench.figures(run)
+    (run / "noise.dat").unlink()
+    with pytest.raises(DataError, match="missing"):
+        bench.figures(run)
 
 
 @pytest.mark.parametrize("body", [".include nofile.inc\n", "r1 a 0 1k\n.control\nop\nwrdata out.dat v(nothere)\n.endc\n"])
