@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from dowel.measure import MeasureError
-from model import ber
+from model import ber, bench
 from model.blocks import Buffer, GainCell, LevelShift, OffsetLoop, Tia, laplace
 from model.receiver import Receiver, integrate_cell, jitter_ui
 
@@ -213,6 +213,16 @@ def test_sensitivity_sums_every_bit_that_matters():
     found = ber.sensitivity(eye, sigma)
     everything = ber.log_bathtub(ber.margins(eye, found), sigma)[0]
     assert everything == pytest.approx(math.log(1e-12), abs=2e-3)
+
+
+def test_bench_sensitivity_takes_prbs15_where_the_loop_moves_the_baseline():
+    # a loop with its lower cutoff near 1 MHz droops over PRBS15's long runs far more than over PRBS7
+    receiver = Receiver(tia=single_pole_tia(1e9), level_shift=FLAT_SHIFT, cells=(),
+                        buffer=Buffer(A_B=1.0, f_B=1e15), loop=OffsetLoop(G0=1e-2, f_i=1e4, f_p1=1e15, f_p2=1e15))
+    (value, name, sign), cases = bench.sensitivities(receiver, 20e-3)
+    assert name == "PRBS15"
+    assert set(cases) == {(pattern, side) for pattern in ("PRBS7", "PRBS15") for side in (1.0, -1.0)}
+    assert value > 1.1 * max(cases["PRBS7", 1.0], cases["PRBS7", -1.0])
 
 
 def test_closed_eye_has_no_sensitivity():

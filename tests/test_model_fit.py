@@ -234,11 +234,11 @@ def write_print(path, name, values):
 def test_tails_from_the_operating_points(tmp_path):
     cell = GainCell(Gm1=2e-3, Gm2=2e-3, Gmf=0.5e-3, R1=1e3, R2=1e3, C1=5e-15, C2=5e-15, V_L=0.4)
     # hand-computed: Gmf at 0.6 V passes 100 uA tanh(3) = 99.505 uA, so V1 = -0.099505 V; with 0.3 V in and
-    # -0.4 V out, Gm1 passes 300 uA tanh(2) = 289.21 uA and Gmf -100 uA tanh(2) = -96.403 uA, so V1 = 0.38561 V
+    # 0.4 V out, Gm1 passes 300 uA tanh(2) = 289.208 uA and Gmf 100 uA tanh(2) = 96.403 uA, so V1 = 0.192806 V
     for index in (1, 2, 3):
         write_print(tmp_path / f"feedback_{index}.txt", "feedback", [0.0, -0.0995055, 0.6])
-    for name in ("plus", "minus"):
-        write_print(tmp_path / f"nodes_{name}.txt", "nodes", [0.3, 0.3856142, -0.4] * 3)
+    write_print(tmp_path / "nodes_plus.txt", "nodes", [0.3, 0.1928055, 0.4] * 3)
+    write_print(tmp_path / "nodes_minus.txt", "nodes", [-0.3, -0.1928055, -0.4] * 3)
     found = fit.tail_limits(tmp_path, [cell] * 3)
     for fitted in found:
         assert fitted.I_f == pytest.approx(100e-6, rel=1e-5)
@@ -279,7 +279,8 @@ def test_bench_figures_of_a_known_run():
     sigma = 7.8e-12 * math.sqrt(1e9 * (math.atan(10) - math.atan(1e-3)))
     expected = 2 * (ber.q_for_ber(2e-12) * sigma + 2e-6) * 1e6
     assert found["sensitivity_uapp"] == pytest.approx(expected, rel=0.015)
-    assert "PRBS7" in notes[1] and "PRBS15" in notes[1] and "2 uA" in notes[1]
+    for case in ("PRBS7 +2 uA", "PRBS7 -2 uA", "PRBS15 +2 uA", "PRBS15 -2 uA"):
+        assert case in notes[1]
 
 
 def test_output_noise_of_a_known_run():
