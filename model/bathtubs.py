@@ -11,18 +11,15 @@ from pathlib import Path
 import numpy as np
 
 from dowel.measure import MeasureError
-from dowel.prbs import prbs7, prbs15
 from dowel.wrdata import DataError
 from model import ber, bench, fit
+from model.ber import PATTERNS
 from model.fit import FitError
 from model.receiver import SAMPLES_PER_BIT, jitter_ui
 
-PATTERNS = {"PRBS7": prbs7(2 ** 7 - 1), "PRBS15": prbs15(2 ** 15 - 1)}
 AMPLITUDE = 20e-6
 # Dashed curves near the sensitivity, where the bathtub has walls worth seeing
 NEAR_SENSITIVITY = 5e-6
-# The cell's input-referred offset, 1 sigma over 30 seeds of the cell bench at tt
-CELL_OFFSET_SIGMA = 3.1e-3
 PLOTTED_UI = 0.6
 COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
 
@@ -35,9 +32,12 @@ def corner_figures(folder):
                "output_noise_mv": sigma * 1e3,
                "input_noise_ua": sigma / abs(receiver.transimpedance(np.array([30e6]))[0]) * 1e6}
     curves = {}
+    threshold = bench.INPUT_OFFSET * receiver.midband()
     for name, bits in PATTERNS.items():
         eye = receiver.unit_eye(bits)
         figures[f"{name}_sensitivity_uapp"] = ber.sensitivity(eye, sigma) * 1e6
+        figures[f"{name}_sensitivity_offset_uapp"] = max(ber.sensitivity(eye, sigma, sign * threshold)
+                                                         for sign in (1, -1)) * 1e6
         best, curve = ber.best_delay(eye, sigma, AMPLITUDE)
         edges = ber.opening_edges(curve, best)
         if edges is None:
@@ -55,9 +55,6 @@ def corner_figures(folder):
     time, output = receiver.limited_waveform(PATTERNS["PRBS7"], AMPLITUDE)
     figures["PRBS7_limited_jitter_ui"] = jitter_ui(time, output)
     figures["limited_swing_v"] = float(np.max(np.abs(output)))
-    offset = receiver.input_offset(CELL_OFFSET_SIGMA)
-    figures["open_loop_offset_ua"] = offset * 1e6
-    figures["closed_loop_offset_ua"] = offset / (1 + receiver.loop_gain_dc()) * 1e6
     return figures, curves
 
 
