@@ -8,14 +8,18 @@ from dowel import measure
 from dowel.measure import MeasureError
 from dowel.wrdata import DataError, read_table
 from model import ber, decks, fit
-from model.decks import SimulationError
+from model.decks import NetlistError, SimulationError
 from model.fit import FitError
 
 FIGURES = ("bandwidth_error_pct", "sensitivity_uapp", "bandwidth_mhz")
+# The decision threshold is put this far off the signal's middle, referred to the input: the residual offset
+# that the specification allows at mean plus 3 sigma.
+INPUT_OFFSET = 2e-6
 
 
 def run_decks(folder, header, netlist):
-    decks.run(folder, "chain", decks.chain_deck(header, netlist))
+    cells = decks.netlist_cells(netlist)
+    decks.run(folder, "chain", decks.chain_deck(header, netlist, cells))
     levels = fit.read_print(folder / "levels.txt", "levels", 4)
     main_level, dummy_level, sense_level = levels[:3]
     decks.run(folder, "loop", decks.loop_deck(header, netlist, sense_level, main_level, dummy_level))
@@ -30,17 +34,32 @@ def transistors(folder):
     return found, noise.scale, density
 
 
+def agreement_pct(model_mhz, transistors_mhz):
+    return abs(model_mhz - transistors_mhz) / transistors_mhz * 100
+
+
+def sensitivities(receiver, sigma, offset=INPUT_OFFSET):
+    """Worst sensitivity over PRBS7 and PRBS15 with the threshold at plus and minus the offset, and each case."""
+    eyes = {name: receiver.unit_eye(bits) for name, bits in ber.PATTERNS.items()}
+    return ber.worst_sensitivity(eyes, sigma, offset * receiver.midband())
+
+
 def figures(folder):
     receiver = fit.receiver(folder)
     found, noise_freq, density = transistors(folder)
     model_bandwidth = receiver.bandwidth_mhz()
-    error = abs(model_bandwidth - found["bandwidth_mhz"]) / found["bandwidth_mhz"] * 100
     sigma = receiver.output_noise(noise_freq, density)
-    sensitivity = ber.sensitivity(receiver.unit_eye(ber.PRBS7_BITS), sigma)
+    (worst, pattern, sign), cases = sensitivities(receiver, sigma)
+    each = ", ".join(f"{name} {offset * INPUT_OFFSET * 1e6:+.0f} uA {value * 1e6:.3f}"
+                     for (name, offset), value in cases.items())
     notes = [f"transistors {found['bandwidth_mhz']:.1f} MHz, {found['transimpedance_dbohm']:.2f} dBOhm; "
              f"model {receiver.transimpedance_dbohm():.2f} dBOhm; output noise {sigma * 1e3:.3f} mV rms",
+             f"sensitivity_uapp is the worst of PRBS7 and PRBS15 with the threshold at plus and minus "
+             f"{INPUT_OFFSET * 1e6:.0f} uA of input offset ({each} uApp), here {pattern} at "
+             f"{sign * INPUT_OFFSET * 1e6:+.0f} uA",
              receiver.summary()]
-    return {"bandwidth_error_pct": error, "sensitivity_uapp": sensitivity * 1e6, "bandwidth_mhz": model_bandwidth}, notes
+    return {"bandwidth_error_pct": agreement_pct(model_bandwidth, found["bandwidth_mhz"]),
+            "sensitivity_uapp": worst * 1e6, "bandwidth_mhz": model_bandwidth}, notes
 
 
 def main():
@@ -54,7 +73,7 @@ def main():
     try:
         run_decks(folder, header, netlist)
         found, notes = figures(folder)
-    except (SimulationError, DataError, MeasureError, FitError) as error:
+    except (SimulationError, NetlistError, DataError, MeasureError, FitError) as error:
         print(f"Error: model bench: {error}", file=sys.stderr)
         return 1
     for note in notes:

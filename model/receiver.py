@@ -13,6 +13,7 @@ SAMPLES_PER_BIT = 64
 # sampling delays searched for the eye, in bits after the bit's start at the input
 WINDOW_BITS = 4
 FREQUENCIES = np.logspace(3, 10.5, 751)
+MIDBAND = measure.MIDBAND_FREQUENCY
 
 
 @dataclass(frozen=True)
@@ -38,7 +39,8 @@ class Receiver:
         return 1 / (1 + forward * self.loop.response(freq))
 
     def transimpedance(self, freq):
-        return self.forward(freq) * self.loop_factor(freq)
+        forward = self.forward(freq)
+        return forward / (1 + forward * self.loop.response(freq))
 
     def figures(self):
         return measure.ac_figures(FREQUENCIES, self.transimpedance(FREQUENCIES))
@@ -49,19 +51,13 @@ class Receiver:
     def transimpedance_dbohm(self):
         return self.figures()["transimpedance_dbohm"]
 
+    def midband(self):
+        return float(np.abs(self.transimpedance(np.array([MIDBAND]))[0]))
+
     def output_noise(self, freq, input_density, low=None, high=None):
         # input-referred density from .noise, through the model to the output, over the whole noise sweep
         density = (input_density * np.abs(self.transimpedance(freq))) ** 2
         return math.sqrt(measure.integrate_density(freq, density, low or freq[0], high or freq[-1]))
-
-    def input_offset(self, cell_sigma):
-        # each cell's offset referred to the photocurrent through the gain ahead of it
-        gain = abs(self.tia.R_T * self.level_shift.H0)
-        total = 0.0
-        for cell in self.cells:
-            total += (cell_sigma / gain) ** 2
-            gain *= cell.A0
-        return math.sqrt(total)
 
     def loop_gain_dc(self):
         return float(np.abs(self.forward(np.array([1.0])) * self.loop.response(np.array([1.0])))[0])
@@ -78,10 +74,12 @@ class Receiver:
     def unit_eye(self, bits, samples_per_bit=SAMPLES_PER_BIT, window=WINDOW_BITS):
         """Sign of each bit and the output in its window, row k holding the samples from the start of bit k on."""
         waveform = self.unit_waveform(bits, samples_per_bit)
-        count = len(bits)
-        index = (np.arange(count)[:, None] * samples_per_bit + np.arange(window * samples_per_bit)[None, :])
+        width = window * samples_per_bit
+        wrapped = np.concatenate([waveform, np.resize(waveform, width)])
+        # rows are views into the wrapped waveform, so PRBS15 costs no copy
+        rows = np.lib.stride_tricks.sliding_window_view(wrapped, width)[::samples_per_bit][:len(bits)]
         signs = np.where(np.asarray(bits) == 1, 1.0, -1.0)
-        return signs, waveform[index % len(waveform)]
+        return signs, rows
 
     def limited_waveform(self, bits, amplitude, samples_per_bit=SAMPLES_PER_BIT, periods=2):
         """Output for an NRZ of the given peak-to-peak amplitude, with every cell and the buffer limiting.
@@ -107,7 +105,8 @@ class Receiver:
         for index, cell in enumerate(self.cells, 1):
             parts.append(f"cell {index} Gm1 {cell.Gm1 * 1e3:.3f} mS, Gm2 {cell.Gm2 * 1e3:.3f} mS, "
                          f"Gmf {cell.Gmf * 1e3:.4f} mS, R1 {cell.R1:.0f}, R2 {cell.R2:.0f} Ohm, "
-                         f"C1 {cell.C1 * 1e15:.1f}, C2 {cell.C2 * 1e15:.1f} fF, V_L {cell.V_L:.3f} V: "
+                         f"C1 {cell.C1 * 1e15:.1f}, C2 {cell.C2 * 1e15:.1f} fF, V_L {cell.V_L:.3f} V, tails "
+                         f"I_1 {cell.I_1 * 1e6:.0f}, I_2 {cell.I_2 * 1e6:.0f}, I_f {cell.I_f * 1e6:.0f} uA: "
                          f"A0 {cell.A0:.3f}, fn {cell.wn / 2 / math.pi / 1e9:.3f} GHz, zeta {cell.zeta:.3f}")
         parts.append(f"buffer A_B {buffer.A_B:.3f}, f_B {buffer.f_B / 1e9:.2f} GHz, V_L {buffer.V_L:.3f} V")
         parts.append(f"loop G0 {loop.G0 * 1e3:.4g} mS, f_i {loop.f_i:.4g} Hz, f_p1 {loop.f_p1 / 1e6:.3g} MHz, "
