@@ -8,7 +8,7 @@ PYTHON ?= python3
 NGSPICE_SCRIPTS ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts
 RTL_BUILD := build/rtl
 PACKAGES := build/python-packages.stamp
-# every configuration in signoff/, in name order: the drawn cells (gain_cell) before the receiver
+# every configuration in signoff/, in name order: the drawn blocks (gain_cell, limiting_amp) before the receiver
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages \
