@@ -2,8 +2,9 @@
 """Operating point of every transistor of the receiver, judged for saturation and tabled for the docs.
 
     python3 doc/operating_points.py bench     command of the bench "op": writes the deck for the netlist
-                                              that signoff gives (schematic or extracted), runs it, and
-                                              prints the count of devices and of those below saturation
+                                              that signoff gives (schematic or extracted), runs it at the
+                                              three mean inputs, and prints the count of devices and of
+                                              those below saturation
     make operating-points                     runs tt and the slow-cold crossing on the schematic and
                                               writes doc/operating_points.rst
 """
@@ -17,7 +18,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dowel.ngspice import SimulationError, run_deck  # noqa: E402
+from dowel.ngspice import PREAMBLE, SimulationError, run_deck  # noqa: E402
 
 KIT = {
     "sky130_fd_pr__nfet_01v8": "nfet",
@@ -29,7 +30,11 @@ TOP = "receiver"
 SWITCHING = {"offset_dac", "strongarm_latch"}
 # A device within this much of VDSAT is called marginal.
 MARGIN_V = 0.05
-CONDUCTING_A = 100e-9
+# The loss pair and its mirror run on 4 to 20 nA and set the integrator's gain, so they are judged too.
+CONDUCTING_A = 1e-9
+# Mean photocurrents: the working point first, then both ends of the offset loop's range. The sinks and
+# the loop's output stage move with the mean; every other block sees almost the same point.
+MEANS = [("10ua", 10e-6), ("minus10ua", -10e-6), ("30ua", 30e-6)]
 
 
 def statements(text):
@@ -85,6 +90,10 @@ def probe(name, kind):
     return f"@m.{name}.m{'sky130_fd_pr__nfet_01v8' if kind == 'nfet' else 'sky130_fd_pr__pfet_01v8'}"
 
 
+def point_file(point, index):
+    return f"op{index}.dat" if point == MEANS[0][0] else f"op_{point}_{index}.dat"
+
+
 def deck(found, header, netlist):
     lines = [
         "* Operating point of every transistor, written by doc/operating_points.py",
@@ -92,18 +101,16 @@ def deck(found, header, netlist):
         f'.include "{netlist}"',
         f'.include "{ROOT}/circuits/limiting_amp.sp"',
         f'.include "{ROOT}/circuits/receiver.sp"',
-        "ipd 0 pd dc 10u",
+        f"ipd 0 pd dc {MEANS[0][1]:g}",
         f'.include "{ROOT}/benches/receiver_fixture.inc"',
         ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "op",
+        *PREAMBLE,
     ]
-    for index, (name, kind, _, _) in enumerate(found):
-        vectors = " ".join(f"{probe(name, kind)}[{p}]" for p in PARAMETERS)
-        lines.append(f"wrdata op{index}.dat {vectors}")
+    for point, current in MEANS:
+        lines += [f"alter ipd dc={current:g}", "op"]
+        for index, (name, kind, _, _) in enumerate(found):
+            vectors = " ".join(f"{probe(name, kind)}[{p}]" for p in PARAMETERS)
+            lines.append(f"wrdata {point_file(point, index)} {vectors}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -123,10 +130,10 @@ def read_devices(folder):
     return found
 
 
-def read_point(folder):
+def read_point(folder, point=MEANS[0][0]):
     rows = []
     for index, (name, kind, block, instance) in enumerate(read_devices(folder)):
-        path = Path(folder) / f"op{index}.dat"
+        path = Path(folder) / point_file(point, index)
         if not path.exists():
             raise SystemExit(f"operating points: {path} is missing")
         lines = path.read_text().split("\n")
@@ -161,12 +168,27 @@ def bench():
     table(folder)
 
 
+def below_saturation(rows):
+    return [r for r in rows if r[2] not in SWITCHING and conducting(r[4]) and region(r[4]) in ("triode", "marginal")]
+
+
 def table(folder):
-    rows = read_point(folder)
-    analog = [r for r in rows if r[2] not in SWITCHING]
-    short = [r for r in analog if conducting(r[4]) and region(r[4]) in ("triode", "marginal")]
-    print(f"op_devices = {len(rows)}")
-    print(f"op_analog_devices_below_saturation = {len(short)}")
+    points = {point: read_point(folder, point) for point, _ in MEANS}
+    short = {point: below_saturation(rows) for point, rows in points.items()}
+    names = sorted({r[0] for rows in short.values() for r in rows})
+    for point, rows in short.items():
+        if rows:
+            listed = ", ".join(f"{r[0][5:]} ({abs(r[4]['vds']) - abs(r[4]['vdsat']):+.3f} V)" for r in rows)
+            print(f"Note: operating points at {label(point)}: below saturation {listed}", file=sys.stderr)
+    print(f"op_devices = {len(points[MEANS[0][0]])}")
+    print(f"op_analog_devices_below_saturation = {len(names)}")
+    for point, rows in short.items():
+        print(f"op_below_saturation_at_{point} = {len(rows)}")
+
+
+def label(point):
+    current = dict(MEANS)[point]
+    return f"a mean input of {current * 1e6:g} uA"
 
 
 def region(values):
@@ -185,7 +207,51 @@ def conducting(values):
     return abs(values["id"]) > CONDUCTING_A
 
 
+def microamps(ident):
+    return f"{ident * 1e6:.4f}" if ident < 1e-6 else f"{ident * 1e6:.2f}"
+
+
+def device_table(rows):
+    out = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Device",
+        "     - Kind",
+        "     - ID (uA)",
+        "     - VGS (V)",
+        "     - VDS (V)",
+        "     - VDSAT (V)",
+        "     - VDS - VDSAT (V)",
+        "     - gm/ID (1/V)",
+        "     - Region",
+    ]
+    for name, kind, block, instance, v in rows:
+        ident = abs(v["id"])
+        gm_id = v["gm"] / ident if ident > 1e-12 else 0.0
+        out += [
+            f"   * - {name[5:]}",
+            f"     - {kind}",
+            f"     - {microamps(ident)}",
+            f"     - {abs(v['vgs']):.3f}",
+            f"     - {abs(v['vds']):.3f}",
+            f"     - {abs(v['vdsat']):.3f}",
+            f"     - {abs(v['vds']) - abs(v['vdsat']):.3f}",
+            f"     - {gm_id:.1f}",
+            f"     - {region(v)}",
+        ]
+    return out + [""]
+
+
+def below_sentence(rows, where):
+    below = below_saturation(rows)
+    if below:
+        return f"Analog devices below saturation {where}: " + ", ".join(r[0][5:] for r in below) + "."
+    return f"Every analog device is in saturation {where}."
+
+
 def rst(folders):
+    ends = [point for point, _ in MEANS[1:]]
     out = [
         ".. Generated by doc/operating_points.py from the op bench on the schematic; do not edit.",
         "",
@@ -195,49 +261,27 @@ def rst(folders):
         "Every transistor of the receiver at its DC operating point, with 10 uA of mean photocurrent,",
         "TEST_EN low and the offset loop closed. Each table comes from `signoff sim` of the bench op on the",
         "schematic (``--schematic``). A device is in saturation when abs(VDS) exceeds VDSAT by 50 mV or more,",
-        "marginal within that, and in triode below VDSAT. The DAC and the latch switch or idle in normal",
-        "operation, so their regions are listed for reference only.",
+        "marginal within that, and in triode below VDSAT. Devices that carry 1 nA or less are not judged.",
+        "The DAC and the latch switch or idle in normal operation, so their regions are listed for reference",
+        "only.",
+        "",
+        "The same bench also solves the receiver at both ends of the offset loop's range, "
+        + " and ".join(label(point) for point in ends) + ".",
+        "Only the sinks and the loop's output stage move much there, so the second table of each corner gives",
+        "the offset loop alone at those two points.",
         "",
     ]
     for title, folder in folders:
         rows = read_point(folder)
-        out += [title, "-" * len(title), ""]
-        below = [r for r in rows if r[2] not in SWITCHING and conducting(r[4])
-                 and region(r[4]) in ("triode", "marginal")]
-        if below:
-            out.append("Analog devices below saturation here: " + ", ".join(r[0][5:] for r in below) + ".")
-        else:
-            out.append("Every analog device is in saturation here.")
-        out += [
-            "",
-            ".. list-table::",
-            "   :header-rows: 1",
-            "",
-            "   * - Device",
-            "     - Kind",
-            "     - ID (uA)",
-            "     - VGS (V)",
-            "     - VDS (V)",
-            "     - VDSAT (V)",
-            "     - VDS - VDSAT (V)",
-            "     - gm/ID (1/V)",
-            "     - Region",
-        ]
-        for name, kind, block, instance, v in rows:
-            ident = abs(v["id"])
-            gm_id = v["gm"] / ident if ident > 1e-12 else 0.0
-            out += [
-                f"   * - {name[5:]}",
-                f"     - {kind}",
-                f"     - {ident * 1e6:.2f}",
-                f"     - {abs(v['vgs']):.3f}",
-                f"     - {abs(v['vds']):.3f}",
-                f"     - {abs(v['vdsat']):.3f}",
-                f"     - {abs(v['vds']) - abs(v['vdsat']):.3f}",
-                f"     - {gm_id:.1f}",
-                f"     - {region(v)}",
-            ]
-        out.append("")
+        out += [title, "-" * len(title), "", below_sentence(rows, "here"), ""]
+        out += device_table(rows)
+        heading = "Ends of the loop's range"
+        out += [heading, "~" * len(heading), ""]
+        for point in ends:
+            end_rows = read_point(folder, point)
+            out += [below_sentence(end_rows, f"at {label(point)}"), ""]
+            out += [f"Offset loop at {label(point)}:", ""]
+            out += device_table([r for r in end_rows if r[2] == "offset_loop"])
     (ROOT / "doc" / "operating_points.rst").write_text("\n".join(out))
 
 

@@ -52,8 +52,21 @@ def test_every_transistor_of_the_schematic_is_probed():
     found = list(SCRIPT.devices(cells))
     deck = SCRIPT.deck(found, "header.spice", "cells.spice")
     probes = [line for line in deck.splitlines() if line.startswith("wrdata op")]
-    assert len(probes) == len(found) == flattened_count(cells, circuit_lines(), SCRIPT.TOP)
+    assert len(probes) == 3 * len(found)
+    assert len(found) == flattened_count(cells, circuit_lines(), SCRIPT.TOP)
     assert f"wrdata op0.dat {SCRIPT.probe(found[0][0], found[0][1])}[vds]" in deck
+    assert f"wrdata op_30ua_0.dat {SCRIPT.probe(found[0][0], found[0][1])}[vds]" in deck
+
+
+def test_deck_solves_both_ends_of_the_loop_range():
+    deck = SCRIPT.deck([("xdut.xtiam.xmn", "nfet", "tia", "xmn")], "header.spice", "cells.spice")
+    control = deck.split(".control")[1].splitlines()
+    solved = [line for line in control if line.startswith("alter ipd") or line == "op"]
+    assert solved == ["alter ipd dc=1e-05", "op", "alter ipd dc=-1e-05", "op", "alter ipd dc=3e-05", "op"]
+    # each point's files are written after its own op
+    assert control.index("wrdata op_minus10ua_0.dat " + SCRIPT.probe("xdut.xtiam.xmn", "nfet") + "[vds] "
+                         + " ".join(f"{SCRIPT.probe('xdut.xtiam.xmn', 'nfet')}[{p}]" for p in SCRIPT.PARAMETERS[1:])) \
+        > control.index("alter ipd dc=-1e-05")
 
 
 def test_extracted_cell_replaces_its_schematic():
@@ -75,12 +88,18 @@ def test_dollar_comment_is_not_a_model():
     assert SCRIPT.statements(text) == ["xm1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.5"]
 
 
-def write_run(folder, rows):
+def write_run(folder, rows, ends=None):
+    # ends: rows at the two ends of the loop's range, by point; the working point's rows by default
     SCRIPT.write_devices(folder, [(name, kind, block, name.split(".")[-1]) for name, kind, block, _ in rows])
-    for index, (name, kind, _, values) in enumerate(rows):
-        header = "op " + " ".join(f"{SCRIPT.probe(name, kind)}[{p}]" for p in SCRIPT.PARAMETERS)
-        numbers = "0 " + " ".join(str(values[p]) for p in SCRIPT.PARAMETERS)
-        (Path(folder) / f"op{index}.dat").write_text(header + "\n" + numbers + "\n")
+    for point, _ in SCRIPT.MEANS:
+        for index, (name, kind, _, values) in enumerate((ends or {}).get(point, rows)):
+            header = "op " + " ".join(f"{SCRIPT.probe(name, kind)}[{p}]" for p in SCRIPT.PARAMETERS)
+            numbers = "0 " + " ".join(str(values[p]) for p in SCRIPT.PARAMETERS)
+            (Path(folder) / SCRIPT.point_file(point, index)).write_text(header + "\n" + numbers + "\n")
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.split("\n") if line)
 
 
 SATURATED = {"vds": 0.6, "vgs": 0.8, "vdsat": 0.2, "vth": 0.6, "id": 1e-4, "gm": 1e-3}
@@ -97,6 +116,48 @@ def test_table_counts_devices_below_saturation(tmp_path, capsys):
                          ("xdut.xlatch.xm1", "nfet", "strongarm_latch", TRIODE)])
     SCRIPT.table(tmp_path)
     assert capsys.readouterr().out.split("\n")[:2] == ["op_devices = 5", "op_analog_devices_below_saturation = 2"]
+
+
+NANOAMPS = dict(SATURATED, vds=0.3, vdsat=0.1, id=5e-9)
+NANOAMPS_TRIODE = dict(NANOAMPS, vds=0.12)
+
+
+def test_devices_of_a_few_nanoamps_are_judged(tmp_path, capsys):
+    write_run(tmp_path, [("xdut.xloop.xm3", "nfet", "offset_loop", NANOAMPS_TRIODE),
+                         ("xdut.xloop.xm4", "nfet", "offset_loop", NANOAMPS),
+                         ("xdut.xloop.xmk1", "nfet", "offset_loop", dict(NANOAMPS_TRIODE, id=0.5e-9))])
+    SCRIPT.table(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["op_analog_devices_below_saturation"] == "1"
+    assert found["op_below_saturation_at_10ua"] == "1"
+
+
+@pytest.mark.parametrize("point", ["minus10ua", "30ua"])
+def test_an_end_of_the_range_alone_counts(tmp_path, capsys, point):
+    rows = [("xdut.xloop.xmc2", "pfet", "offset_loop", SATURATED), ("xdut.xloop.xmn2", "nfet", "offset_loop", SATURATED)]
+    failing = [("xdut.xloop.xmc2", "pfet", "offset_loop", MARGINAL), rows[1]]
+    write_run(tmp_path, rows, ends={point: failing})
+    SCRIPT.table(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["op_analog_devices_below_saturation"] == "1"
+    assert found[f"op_below_saturation_at_{point}"] == "1"
+    assert found["op_below_saturation_at_10ua"] == "0"
+
+
+def test_a_device_below_at_several_points_counts_once(tmp_path, capsys):
+    rows = [("xdut.xloop.xmc2", "pfet", "offset_loop", TRIODE), ("xdut.xloop.xmn2", "nfet", "offset_loop", SATURATED)]
+    write_run(tmp_path, rows, ends={"30ua": [rows[0], (rows[1][0], "nfet", "offset_loop", TRIODE)]})
+    SCRIPT.table(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["op_analog_devices_below_saturation"] == "2"
+    assert [found[f"op_below_saturation_at_{point}"] for point, _ in SCRIPT.MEANS] == ["1", "1", "2"]
+
+
+def test_missing_end_of_the_range_fails(tmp_path):
+    write_run(tmp_path, [("xdut.xtiam.xmn", "nfet", "tia", SATURATED)])
+    (tmp_path / SCRIPT.point_file("30ua", 0)).unlink()
+    with pytest.raises(SystemExit, match="missing"):
+        SCRIPT.table(tmp_path)
 
 
 def test_missing_or_garbled_run_fails(tmp_path):
