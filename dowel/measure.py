@@ -489,20 +489,17 @@ def period_mean(time, value, start, period):
     return float(np.trapezoid(values, points) / period)
 
 
-def data_gain_ratio(time, vdiff, step_time, period, step_a, freq, z):
+def data_means(time, vdiff, step_time, period):
     before = period_mean(time, vdiff, step_time - period, period)
     after = period_mean(time, vdiff, step_time, period)
+    return before, after
+
+
+def data_gain_ratio(time, vdiff, step_time, period, step_a, freq, z):
+    before, after = data_means(time, vdiff, step_time, period)
     under_data = (after - before) / step_a
     linear = midband(freq, z)
     return under_data, linear, under_data / linear
-
-
-def worst_residual_ua(current, vdiff, freq, z, clip=CLIP_LIMIT):
-    check_arrays(current, vdiff)
-    transimpedance = midband(freq, z)
-    residuals = [residual_over(value, transimpedance, clip) for value in vdiff]
-    worst = int(np.argmax(np.abs(residuals)))
-    return abs(residuals[worst]), float(current[worst])
 
 
 # Below this share of the linear transimpedance the mean output has not followed the step at all.
@@ -517,9 +514,36 @@ def data_transimpedance(time, vdiff, step_time, period, step_a, freq, z):
     return under_data
 
 
-def offset_under_data_ua(vdiff, time, data, step_time, period, step_a, freq, z, clip=CLIP_LIMIT):
+def settled_residual_ua(vdiff, working, before, under_data, linear, clip=CLIP_LIMIT):
+    # The loop holds the filtered mean output where the DC balance put the output (vdiff). Under data,
+    # held at the balance of the working point, the mean output is `before`, which holds the pattern's
+    # own mean, so the loop moves the input by (vdiff - before) over the gain under data from the
+    # working point's own DC residual.
+    if not math.isfinite(before):
+        raise MeasureError("the mean output under data is NaN or infinite")
+    if abs(before) > clip:
+        raise MeasureError(f"the mean output under data is {before * 1e3:.1f} mV, beyond {clip * 1e3:.0f} mV, "
+                           f"so the loop was not balanced when it was held")
+    residual_over(vdiff, linear, clip)
+    return residual_over(working, linear, clip) + (vdiff - before) / under_data * 1e6
+
+
+def held_data_figures(time, data, step_time, period, step_a, freq, z):
     under_data = data_transimpedance(time, data, step_time, period, step_a, freq, z)
-    return residual_over(vdiff, under_data, clip), under_data
+    before, _ = data_means(time, data, step_time, period)
+    return before, under_data, midband(freq, z)
+
+
+def offset_under_data_ua(vdiff, time, data, step_time, period, step_a, freq, z, clip=CLIP_LIMIT):
+    before, under_data, linear = held_data_figures(time, data, step_time, period, step_a, freq, z)
+    return settled_residual_ua(vdiff, vdiff, before, under_data, linear, clip), under_data, before
+
+
+def worst_residual_ua(current, vdiff, working, before, under_data, linear, clip=CLIP_LIMIT):
+    check_arrays(current, vdiff)
+    residuals = [settled_residual_ua(value, working, before, under_data, linear, clip) for value in vdiff]
+    worst = int(np.argmax(np.abs(residuals)))
+    return abs(residuals[worst]), float(current[worst])
 
 
 # Acquisition

@@ -10,10 +10,13 @@ from dowel.wrdata import DataError, read_lines, read_number, read_table
 
 PROBE_VECTORS = ("vloop1", "iloop1", "vloop2", "iloop2")
 
-# held-loop run of the benches under data: 1 uA more from the second pattern period
+# held-loop run of the acquisition benches: 1 uA more from the second pattern period
 DATA_STEP_TIME = 128e-9
 DATA_PERIOD = 127e-9
 DATA_STEP_A = 1e-6
+# held-loop run of the benches offset_under_data, loop_under_data and loop_range: 30 ns to settle from
+# the operating point, one period at the DC balance, then 1 uA more for one period
+HELD_STEP_TIME = 157e-9
 # an acquisition has settled when the mean output is within this much input of its final value
 SETTLED_OFFSET_A = 0.1e-6
 
@@ -110,7 +113,7 @@ def read_data_gain(folder, name):
 
 def post_loop_under_data(folder):
     data, ac = read_data_gain(folder, "data.dat")
-    under_data, linear, ratio = measure.data_gain_ratio(data.scale, data.real("vdiff"), DATA_STEP_TIME, DATA_PERIOD,
+    under_data, linear, ratio = measure.data_gain_ratio(data.scale, data.real("vdiff"), HELD_STEP_TIME, DATA_PERIOD,
                                                         DATA_STEP_A, ac.scale, ac.complex("z"))
     return [("data_transimpedance_kohm", under_data / 1e3), ("linear_transimpedance_kohm", linear / 1e3),
             ("data_gain_ratio", ratio)], []
@@ -119,9 +122,9 @@ def post_loop_under_data(folder):
 def post_offset_under_data(folder):
     vdiff = read_number(folder / "offset.txt")
     data, ac = read_data_gain(folder, "data.dat")
-    residual, under_data = measure.offset_under_data_ua(vdiff, data.scale, data.real("vdiff"), DATA_STEP_TIME,
-                                                        DATA_PERIOD, DATA_STEP_A, ac.scale, ac.complex("z"))
-    return [("residual_ua", residual), ("output_offset_mv", vdiff * 1e3),
+    residual, under_data, before = measure.offset_under_data_ua(vdiff, data.scale, data.real("vdiff"), HELD_STEP_TIME,
+                                                                DATA_PERIOD, DATA_STEP_A, ac.scale, ac.complex("z"))
+    return [("residual_ua", residual), ("output_offset_mv", vdiff * 1e3), ("data_mean_mv", before * 1e3),
             ("data_transimpedance_kohm", under_data / 1e3)], []
 
 
@@ -140,10 +143,14 @@ def post_acquisition(folder):
 
 
 def post_loop_range(folder):
+    working = read_number(folder / "offset.txt")
     sweep = read_table(folder / "sweep.dat", "i-sweep")
-    ac = read_table(folder / "ac.dat", "frequency")
-    worst, where = measure.worst_residual_ua(sweep.scale, sweep.real("vdiff"), ac.scale, ac.complex("z"))
-    return [("worst_residual_ua", worst)], [f"worst at {where * 1e6:.3g} uA of mean input"]
+    data, ac = read_data_gain(folder, "data.dat")
+    before, under_data, linear = measure.held_data_figures(data.scale, data.real("vdiff"), HELD_STEP_TIME, DATA_PERIOD,
+                                                           DATA_STEP_A, ac.scale, ac.complex("z"))
+    worst, where = measure.worst_residual_ua(sweep.scale, sweep.real("vdiff"), working, before, under_data, linear)
+    return [("worst_residual_ua", worst), ("data_mean_mv", before * 1e3), ("data_transimpedance_kohm", under_data / 1e3)], \
+        [f"worst at {where * 1e6:.3g} uA of mean input"]
 
 
 def post_dac_step(folder):

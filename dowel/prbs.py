@@ -7,8 +7,11 @@ EDGE_PS = 30
 HIGH = "20u"
 MEAN = "10u"
 SOURCE_BITS = 263
+# the held-loop benches settle for 30 ns before their two pattern periods
+HELD_BITS = 290
 OUTPUT = Path(__file__).resolve().parent.parent / "benches" / "prbs7_source.inc"
 REPEAT_OUTPUT = OUTPUT.with_name("prbs7_repeat.inc")
+HELD_OUTPUT = OUTPUT.with_name("prbs7_held.inc")
 
 
 def prbs7(count):
@@ -90,10 +93,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dowel.prbs")
     parser.add_argument("--output", type=Path, default=OUTPUT)
     parser.add_argument("--repeat-output", type=Path, default=REPEAT_OUTPUT)
+    parser.add_argument("--held-output", type=Path, default=HELD_OUTPUT)
     arguments = parser.parse_args(argv)
     arguments.output.write_text(source_text())
     arguments.repeat_output.write_text(repeating_text())
-    print(f"wrote {arguments.output} and {arguments.repeat_output}")
+    arguments.held_output.write_text(source_text(HELD_BITS))
+    print(f"wrote {arguments.output}, {arguments.repeat_output} and {arguments.held_output}")
 
 
 if __name__ == "__main__":

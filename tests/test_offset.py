@@ -65,16 +65,30 @@ def test_post_fails_on_garbled_offset(tmp_path, capsys):
 
 
 def test_worst_residual_picks_the_largest_either_way():
-    freq, z = flat()
     current = np.array([-10e-6, 0.0, 10e-6, 30e-6])
-    worst, where = measure.worst_residual_ua(current, np.array([0.016, -0.004, 0.0, -0.08]), freq, z)
-    assert worst == pytest.approx(1.0) and where == pytest.approx(30e-6)
-    worst, where = measure.worst_residual_ua(current, np.array([-0.08, 0.004, 0.0, 0.016]), freq, z)
-    assert worst == pytest.approx(1.0) and where == pytest.approx(-10e-6)
+    # working point 0.8 mV (0.01 uA), mean under data 3 mV, 8 kOhm under data
+    args = (0.0008, 0.003, 8e3, 80e3)
+    worst, where = measure.worst_residual_ua(current, np.array([0.019, -0.004, 0.0008, -0.005]), *args)
+    assert worst == pytest.approx(2.01) and where == pytest.approx(-10e-6)
+    worst, where = measure.worst_residual_ua(current, np.array([-0.005, 0.004, 0.0008, 0.019]), *args)
+    assert worst == pytest.approx(2.01) and where == pytest.approx(30e-6)
+    # negative side: 0.01 + (-0.013 - 0.003) / 8e3 = -1.99 uA
+    worst, where = measure.worst_residual_ua(current, np.array([0.0, -0.013, 0.0008, 0.004]), *args)
+    assert worst == pytest.approx(1.99) and where == pytest.approx(0.0)
+
+
+def test_worst_residual_goes_through_the_gain_under_data():
+    current = np.array([-10e-6, 10e-6, 30e-6])
+    vdiff = np.array([0.0, 0.0, 0.0052])
+    small_signal = measure.worst_residual_ua(current, vdiff, 0.0, 0.0, 219e3, 219e3)[0]
+    under_data = measure.worst_residual_ua(current, vdiff, 0.0, 0.0, 8e3, 219e3)[0]
+    assert small_signal == pytest.approx(0.0237, rel=1e-2)
+    assert under_data == pytest.approx(0.65)
 
 
 def test_worst_residual_fails_on_a_clipped_point():
-    freq, z = flat()
     current = np.array([-10e-6, 0.0, 10e-6, 30e-6])
     with pytest.raises(MeasureError, match="clipped"):
-        measure.worst_residual_ua(current, np.array([0.0, 0.0, 0.0, 0.38]), freq, z)
+        measure.worst_residual_ua(current, np.array([0.0, 0.0, 0.0, 0.38]), 0.0, 0.003, 8e3, 80e3)
+    with pytest.raises(MeasureError):
+        measure.worst_residual_ua(current, np.array([0.0, np.nan, 0.0, 0.0]), 0.0, 0.003, 8e3, 80e3)
