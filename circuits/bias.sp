@@ -31,4 +31,8 @@ cw0 IBIAS VSS 10f
 cw1 VBP VSS 20f
 cw2 VBPLS VSS 20f
 cw3 pgate VSS 10f
+
+* metal3 bottom plates of the decoupling capacitors
+cw4 VBP VSS 3f
+cw5 VBPLS VSS 3f
 .ends bias

@@ -10,6 +10,7 @@ xrs OUT IN VSS sky130_fd_pr__res_high_po w=1.41 l=86
 * bypass, 1 pF, keeps the shift flat above a few MHz
 xcb OUT IN sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
-* wire load
+* wire load, and the bypass's metal3 bottom plate on IN
 cwout OUT VSS 5f
+cwplate IN VSS 10f
 .ends level_shift
