@@ -9,9 +9,12 @@ MEAN = "10u"
 # 5 uApp about the same mean, for the crossings' check that the chain still limits
 SMALL_LEVELS = ("7.5u", "12.5u")
 SOURCE_BITS = 263
+# the held-loop benches settle for 30 ns before their two pattern periods
+HELD_BITS = 290
 OUTPUT = Path(__file__).resolve().parent.parent / "benches" / "prbs7_source.inc"
 REPEAT_OUTPUT = OUTPUT.with_name("prbs7_repeat.inc")
 SMALL_OUTPUT = OUTPUT.with_name("prbs7_source_5u.inc")
+HELD_OUTPUT = OUTPUT.with_name("prbs7_held.inc")
 
 
 def prbs7(count):
@@ -96,11 +99,13 @@ def main(argv=None):
     parser.add_argument("--output", type=Path, default=OUTPUT)
     parser.add_argument("--repeat-output", type=Path, default=REPEAT_OUTPUT)
     parser.add_argument("--small-output", type=Path, default=SMALL_OUTPUT)
+    parser.add_argument("--held-output", type=Path, default=HELD_OUTPUT)
     arguments = parser.parse_args(argv)
     arguments.output.write_text(source_text())
     arguments.repeat_output.write_text(repeating_text())
     arguments.small_output.write_text(source_text(levels=SMALL_LEVELS))
-    print(f"wrote {arguments.output}, {arguments.repeat_output} and {arguments.small_output}")
+    arguments.held_output.write_text(source_text(HELD_BITS))
+    print(f"wrote {arguments.output}, {arguments.repeat_output}, {arguments.small_output} and {arguments.held_output}")
 
 
 if __name__ == "__main__":
