@@ -265,10 +265,9 @@ def rst(folders):
         "The DAC and the latch switch or idle in normal operation, so their regions are listed for reference",
         "only.",
         "",
-        "The same bench also solves the receiver at both ends of the offset loop's range, "
-        + " and ".join(label(point) for point in ends) + ".",
-        "Only the sinks and the loop's output stage move much there, so the second table of each corner gives",
-        "the offset loop alone at those two points.",
+        "The same bench also solves the receiver at both ends of the offset loop's range, with mean inputs of",
+        " and ".join(f"{dict(MEANS)[point] * 1e6:g}" for point in ends) + " uA. Only the sinks and the loop's output stage move much there, so",
+        "the second table of each corner gives the offset loop alone at those two points.",
         "",
     ]
     for title, folder in folders:
