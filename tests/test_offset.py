@@ -92,3 +92,35 @@ def test_worst_residual_fails_on_a_clipped_point():
         measure.worst_residual_ua(current, np.array([0.0, 0.0, 0.0, 0.38]), 0.0, 0.003, 8e3, 80e3)
     with pytest.raises(MeasureError):
         measure.worst_residual_ua(current, np.array([0.0, np.nan, 0.0, 0.0]), 0.0, 0.003, 8e3, 80e3)
+
+
+def write_loop_range(folder, with_data=True):
+    # limited plus and minus 0.4 V PRBS7 under data, 6 mV per uA after the step at 157 ns
+    from dowel.prbs import prbs7
+    write_ac(folder)
+    (folder / "offset.txt").write_text("8.0e-04\n")
+    current = np.arange(-10, 31) * 1e-6
+    vdiff = np.where(current < 10e-6, -0.005, 0.005)
+    lines = [" i-sweep vdiff"] + [f" {i:.7e} {v: .7e}" for i, v in zip(current, vdiff)]
+    (folder / "sweep.dat").write_text("\n".join(lines) + "\n")
+    if with_data:
+        time = np.arange(0, 284e-9, 5e-12)
+        bits = np.array(prbs7(300), dtype=float)
+        data = 0.4 * (2 * bits[(time // 1e-9).astype(int)] - 1) + np.where(time >= 157e-9, 0.006, 0.0)
+        lines = [" time vdiff"] + [f" {t:.7e} {v: .7e}" for t, v in zip(time, data)]
+        (folder / "data.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_loop_range_post_refers_through_the_gain_under_data(tmp_path, capsys):
+    write_loop_range(tmp_path)
+    assert post.main(["loop_range", "--dir", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)
+    # 0.01 uA at the working point plus (-5 mV - 0.4 V / 127) / 6 mV per uA at the low end
+    assert float(figures["worst_residual_ua"]) == pytest.approx((0.005 + 0.4 / 127) / 6e3 * 1e6 - 0.01, rel=1e-3)
+    assert float(figures["data_transimpedance_kohm"]) == pytest.approx(6.0, rel=1e-3)
+
+
+def test_loop_range_post_fails_without_the_run_under_data(tmp_path, capsys):
+    write_loop_range(tmp_path, with_data=False)
+    assert post.main(["loop_range", "--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""
