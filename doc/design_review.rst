@@ -3,7 +3,8 @@ Design review
 
 The plan of the receiver was reviewed before design work, by reviewers who had only the specification and the
 plan, and the plan was fixed as below. A second reading of the plan later added R1 and R2, and a review of the
-first landing R3 to R8, and the comparison of the gain cell with a plain pair R9. Each finding names
+first landing R3 to R8, the comparison of the gain cell with a plain pair R9, and a review of the signed-off
+receiver R10 to R21. Each finding names
 the run or test that covers it now. A row of the sign-off table (``signoff/receiver.toml``) is named by its
 name; "every corner" means tt, ss_hot and ff_cold.
 
@@ -187,3 +188,114 @@ name; "every corner" means tt, ss_hot and ff_cold.
      - Row gbw_advantage (every corner, extracted; 1.11, 1.10 and 1.05 at tt, ss_hot and ff_cold);
        tests/test_gbw_advantage.py. At the hot crossings with low resistors, outside the sign-off corners, the
        ratio is 0.89 and 0.82 (``make crossings``, design notes, section Crossings).
+   * - R10
+     - The limiter was drawn as one flat gain cell and a separate bias with no reference between them, so the
+       three cells, the stage-to-stage wires on the 1.3 kOhm outputs and the VTAIL line existed only as 3 and
+       20 fF estimates in the schematic, no DRC or LVS saw the assembly, and the cell's ports fell unevenly
+       for a route between cells.
+     - serious
+     - ``limiting_amp`` is drawn as three references of the one gain cell and one of the bias, with straight
+       2 um met2 routes at equal heights and with equal neighbours on the P and N sides, the VTAIL line in
+       met2 and every port labelled on metal. The schematic lost its wire loads. The receiver lists the
+       assembly with its layout, so every deck that instances it simulates it extracted.
+     - ``signoff run signoff/limiting_amp.toml`` (DRC in KLayout and Magic, LVS, extraction, row
+       limiter_gain); every row of the receiver on the extracted assembly; tests/test_layout.py.
+   * - R11
+     - One 3/0.5 um diode in a separate 3-finger diffusion set all 120 tail units, and its systematic ratio
+       error against the 42-finger tail arrays was in neither the seeds nor the extraction.
+     - moderate
+     - Two diode-connected units on one VTAIL strip at the centre of each cell's tail array, with the tails
+       ordered about them; the six units on the line take the 120 uA that the tail bias sources.
+     - LVS of gain_cell and limiting_amp; tests/test_layout.py (tail order and device table against the
+       schematic).
+   * - R12
+     - The end fingers of Gm1 and Gmf both belonged to one device beside single dummies, the input gate bars
+       (650 to 730 Ohm) and the tail gate line (2.5 kOhm) were li1, and extraction was capacitance only.
+     - minor
+     - Gm1 runs BAABABBA and Gmf has two dummies at each end. Gm1's gate bars and the tail gate line are
+       strapped in met2; straps on Gm2 and Gmf were tried and dropped, because they cost more capacitance
+       than they saved resistance. With wire resistance extracted the cell loses 5% of its bandwidth at tt
+       (2.962 against 2.807 GHz), where it lost 20% before.
+     - Row gain_cell_stability (extracted cell); the cell bench with resistance extracted, once (design notes,
+       section Layout of the limiting amplifier); the fault gain_cell_contact still fails LVS.
+   * - R13
+     - At ss_hot with a 30 uA mean the offset loop's output cascode was in triode (VDS 0.063 V against VDSAT
+       0.075 V). The op bench probed only the 10 uA mean and devices above 100 nA, and loop_range divided
+       its DC output by the small-signal transimpedance, reading 0.02 uA where the residual under data was
+       about 0.6 uA.
+     - moderate
+     - Fold sources 28/7 um on 240 kOhm and a 340 kOhm cascode bias, which keep the cascode 0.096 V or more
+       above VDSAT at every corner and crossing. The op bench solves the receiver at means of -10, 10 and
+       30 uA and judges every device above 1 nA. loop_range refers its residual through the gain and the mean
+       under data.
+     - Rows saturation and loop_range (every corner); the op and loop_range benches at the crossings;
+       tests/test_operating_points.py and tests/test_offset.py.
+   * - R14
+     - offset_under_data took the DC balance for the state under data, so PRBS7's 64 ones to 63 zeros (about
+       -0.4 uA) were never seen, and it cost 118 of CI's 196 CPU-minutes.
+     - minor
+     - The mean output under data at the DC balance is taken into the residual, and the run settles 30 ns
+       and steps at 40 ps (about 30 s of CPU a sample against 147 s). With the drawn limiter the corrected row
+       then missed (-2.38 to +1.43 uA): the buffer switches fully under data, so its load mismatch stays in
+       the mean that the loop holds. Its loads are now two 400 Ohm bodies a side (about 0.5% between sides,
+       against 1.2%), and the row reads -1.49 to +0.63 uA.
+     - Row offset_under_data (30 seeds at tt); tests/test_offset_under_data.py; design notes, section Offset
+       budget under data.
+   * - R15
+     - The README, datasheet and design notes said that a search that did not run reads c = -32. With
+       TEST_EN never raised, or RST_N held low, SDO stays low and the tester reads c = 0, the code of a good
+       part; only DONE shows it.
+     - moderate
+     - The three documents corrected, and the check that DONE is high after edge 13 made a required step of
+       the test procedure. The self-checking bench runs both cases and expects DAC, SDO and DONE low.
+     - Row controller_bench (767 cases, errors = 0).
+   * - R16
+     - The bottom plates of the MIM capacitors were in no wire load, among them about 10 fF of the level
+       shift's bypass on each TIA output.
+     - minor
+     - Metal3 plate estimates from the kit's area and fringe capacitance on every MIM node of a block that is
+       still a schematic: 10 fF on each TIA output, 77 fF on the integrator's plate node and 3 fF on each
+       decoupled bias line. The kit's cap_mim_m3_1 model carries no plate capacitance of its own.
+     - Rows tia_stability, transimpedance, bandwidth and noise.
+   * - R17
+     - The model's tests still passed with the noise density times 4, the agreement error halved, or the
+       closed-loop offset divided by (2 + T).
+     - serious
+     - Known-answer tests of the output noise (white noise through one pole), of the agreement figure in both
+       orders and of the bench's figures on a generated run folder of known blocks. The offset code is
+       removed (R19). Each test was checked against the planted mistakes in a scratch copy.
+     - tests/test_model.py and tests/test_model_fit.py.
+   * - R18
+     - The sensitivity put the decision threshold at zero offset and was taken over PRBS7, which hides the
+       baseline wander of the offset loop's 2.6 dB of peaking near 1.6 MHz (the worst bit kept 0.70 of its
+       margin over PRBS15).
+     - moderate
+     - The row's figure is the worse of PRBS7 and PRBS15 with the threshold 2 uA off centre, the
+       specification's residual offset, on either side. The loop's sense low-pass moved to 7 MHz and its
+       integrating capacitor to 10.4 pF, which take the peak of 1/(1 + T) from 2.15 to 1.13 dB at tt.
+     - Row sensitivity (stretch, model); rows offset_loop_stability and lf_cutoff; tests/test_model.py.
+   * - R19
+     - The model's offset used a copied 3.1 mV cell sigma and left out the TIA, the level shifts, the buffer and
+       the loop amplifier (1.41 against about 2.1 uA at 1 sigma open loop), and only Gm2 limited in the
+       limiting model.
+     - moderate
+     - The model gives no offset figures; the transistor benches open_loop, offset and offset_under_data
+       measure the offset. Gm1 and Gmf limit at their own tails, taken from operating points of the chain at
+       the same corner. The model's jitter is 81 to 86% of the eye bench's at the three corners.
+     - Bench model; tests/test_model.py; design notes, section Deterministic jitter.
+   * - R20
+     - The tails took a fixed current from IBIAS, so at the hot crossings with low resistors each cell fell to
+       about 9.6 dB (12.6 dB at the cold ones with high resistors), the chain stopped limiting at 5 uApp (111
+       and 121 mV at the eye centre against 400 mV at ss_hot) and gbw_ratio fell to 0.89 and 0.82.
+     - serious
+     - The tail bias is a constant-gm reference on res_high_po, started by IREF, and the cell was resized for a
+       faster node 1 (R1 0.69/1.9 um, tails 18, 18 and 4 units, Gmf 3/0.35 um). The extracted cell stays
+       within 0.5 dB of its tt gain at every corner and crossing, and gbw_ratio lies between 1.09 and 1.41
+       (1.27 at tt).
+     - ``make crossings`` (design notes, section Crossings); rows gbw_advantage and limiter_startup (every
+       corner); row gain_cell_stability.
+   * - R21
+     - level_shift_match reads 2.54 mV against 2.8 mV, on resistors that are not drawn yet.
+     - minor
+     - None yet: the interleaved resistors with end dummies come with the level shift's layout.
+     - Row level_shift_match (30 seeds at tt).
