@@ -41,8 +41,8 @@ xd1 VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.435 as=0.435
 xd2 VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
 
 * Loads
-xr1p VDD n1p VSS sky130_fd_pr__res_high_po w=0.69 l=1.9   $ R1 about 1.5 kOhm, narrow for a small C1; 1.6% match gives 0.5 mV at the input
-xr1n VDD n1m VSS sky130_fd_pr__res_high_po w=0.69 l=1.9
+xr1p VDD n1p VSS sky130_fd_pr__res_high_po w=0.69 l=2.3   $ R1 about 1.7 kOhm, narrow for a small C1; 1.6% match gives 0.5 mV at the input
+xr1n VDD n1m VSS sky130_fd_pr__res_high_po w=0.69 l=2.3
 xr2p VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=4.45   $ R2 1.31 kOhm, 0.47 V swing at 360 uA
 xr2n VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=4.45
 

@@ -35,7 +35,7 @@ PAIRS = {
 TAIL_UNIT = (3.0, 0.5)
 TAIL_UNITS = {"tail1": 18, "tail2": 18, "tailf": 4}
 REFERENCE_UNITS = 2
-LOADS = {"R1": (0.69, 1.9), "R2": (1.41, 4.45)}
+LOADS = {"R1": (0.69, 2.3), "R2": (1.41, 4.45)}
 # Device sizes of the tail bias, as in circuits/la_bias.sp: nfets as finger width, length (um) and fingers,
 # the pfets' finger and length with their fingers on each drain net, and the degeneration resistor
 BIAS_NFETS = {"mn1": (5.0, 0.5, 2), "mn2": (5.0, 0.5, 16)}
