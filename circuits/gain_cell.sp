@@ -9,10 +9,10 @@
 *   zeta   = (R1 C1 + R2 C2) / (2 sqrt(R1 R2 C1 C2 (1 + Gm2 Gmf R1 R2)))
 *
 * With the tails on the constant-gm bias (la_bias), Gm R holds over the corners, and so do A0, wn and zeta.
-* At tt, Gm1 R1 = 3.0, Gm2 R2 = 2.7 and Gm2 Gmf R1 R2 = 1.1 with ro included, for zeta = 0.67. Gm2 drives
-* the next cell's 50 fF, so Gm2 / C2 sets the cell's speed, and A0 wn = Gm1 Gm2 / (C1 C2 wn) rises with the
-* speed of node 1: R1 is narrow so that it adds little to C1, and Gmf runs at gm/ID near 10 so that its tail
-* gives two units to Gm1.
+* At tt, Gm1 R1 = 3.8, Gm2 R2 = 2.7 and Gm2 Gmf R1 R2 = 1.45 with ro included (the model's fit of the
+* extracted cell), for zeta = 0.64. Gm2 drives the next cell's 50 fF, so Gm2 / C2 sets the cell's speed, and
+* A0 wn = Gm1 Gm2 / (C1 C2 wn) rises with the speed of node 1: R1 is narrow so that it adds little to C1, and
+* Gmf runs at gm/ID near 9 so that its tail gives two units to Gm1.
 *
 * The cell is drawn (layout/limiting_amp.py), so its wiring capacitance comes from extraction. Fingers and
 * junction areas are the drawing's: each drain strip feeds two fingers of one device, and every tail finger
@@ -41,7 +41,7 @@ xd1 VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.435 as=0.435
 xd2 VTAIL VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
 
 * Loads
-xr1p VDD n1p VSS sky130_fd_pr__res_high_po w=0.69 l=2.3   $ R1 about 1.7 kOhm, narrow for a small C1; 1.6% match gives 0.5 mV at the input
+xr1p VDD n1p VSS sky130_fd_pr__res_high_po w=0.69 l=2.3   $ R1 about 1.6 kOhm, narrow for a small C1; 1.6% match gives 0.5 mV at the input
 xr1n VDD n1m VSS sky130_fd_pr__res_high_po w=0.69 l=2.3
 xr2p VDD OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=4.45   $ R2 1.31 kOhm, 0.47 V swing at 360 uA
 xr2n VDD OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=4.45
