@@ -289,11 +289,11 @@ name; "every corner" means tt, ss_hot and ff_cold.
        and 121 mV at the eye centre against 400 mV at ss_hot) and gbw_ratio fell to 0.89 and 0.82.
      - serious
      - The tail bias is a constant-gm reference on res_high_po, started by IREF, and the cell was resized for a
-       faster node 1 (R1 0.69/1.9 um, tails 18, 18 and 4 units, Gmf 3/0.35 um). The extracted cell stays
-       within 0.5 dB of its tt gain at every corner and crossing, and gbw_ratio lies between 1.09 and 1.41
-       (1.27 at tt).
-     - ``make crossings`` (design notes, section Crossings); rows gbw_advantage and limiter_startup (every
-       corner); row gain_cell_stability.
+       faster node 1 (R1 0.69/2.3 um, tails 18, 18 and 4 units, Gmf 3/0.35 um). The extracted cell stays
+       within 0.43 dB of its tt gain at every corner and crossing, the chain's least eye-centre output at
+       5 uApp is at least 76% of that at 20 uApp, and gbw_ratio lies between 1.16 and 1.51 (1.35 at tt).
+     - ``make crossings`` at commit 263767f (design notes, section Crossings); rows gbw_advantage and
+       limiter_startup (every corner); row gain_cell_stability.
    * - R21
      - level_shift_match reads 2.54 mV against 2.8 mV, on resistors that are not drawn yet.
      - minor
