@@ -124,12 +124,13 @@ receiver, and the open items):
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands on the pending list; `make test` fails on SIGNOFF FAIL or ERROR.
 
-Other targets: `make layout` draws the gain cell and its tail bias into `build/gds/` (also part of `make test`),
-`make layout-png` renders `doc/gain_cell_layout.png` from it, `make sizing` writes the gm/ID tables into
+Other targets: `make layout` draws the gain cell, its tail bias and the limiting amplifier into `build/gds/`
+(also part of `make test`), `make layout-png` renders `doc/limiting_amp_layout.png` and `doc/gain_cell_layout.png`, `make sizing` writes the gm/ID tables into
 `build/sizing/`, `make operating-points` rewrites `doc/operating_points.rst`, `make generated` rewrites the
-generated decks and the PRBS7 source. `make bathtubs` draws the model's bathtubs (`doc/bathtubs.png`),
+generated decks and the PRBS7 sources. `make bathtubs` draws the model's bathtubs (`doc/bathtubs.png`),
 `make gbw-plot` the gain cell beside the best resistively loaded pair (`doc/gain_cell_vs_pair.png`),
 `make controller-bench` and `make controller-flow` run the controller's Icarus bench and its OpenROAD flow,
 `make test-mode-code` sweeps the test-mode reading against an injected offset, and `make datasheet-rows` and
 `make datasheet-curves` rewrite the datasheet's table and curves from a sign-off run (`make datasheet` does
-all three). `make crossings` runs the crossings of `benches/crossings.toml`.
+all three). `make crossings` runs the crossings of `benches/crossings.toml`, and the limiter's own checks at the
+sign-off corners too.
