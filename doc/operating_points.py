@@ -11,14 +11,13 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dowel.ngspice import PREAMBLE, SimulationError, run_deck  # noqa: E402
+from dowel.ngspice import PREAMBLE, SimulationError, run_deck, statements  # noqa: E402
 
 KIT = {
     "sky130_fd_pr__nfet_01v8": "nfet",
@@ -35,18 +34,6 @@ CONDUCTING_A = 1e-9
 # Mean photocurrents: the working point first, then both ends of the offset loop's range. The sinks and
 # the loop's output stage move with the mean; every other block sees almost the same point.
 MEANS = [("10ua", 10e-6), ("minus10ua", -10e-6), ("30ua", 30e-6)]
-
-
-def statements(text):
-    # ngspice takes both '$' and ';' as the start of a comment after an element
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"[$;]", raw, maxsplit=1)[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
 
 
 def read_subcircuits(texts):

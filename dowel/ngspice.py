@@ -24,6 +24,18 @@ class SimulationError(Exception):
     pass
 
 
+def statements(text):
+    """Netlist lines with continuations joined, '*' lines dropped and '$' or ';' comments cut off."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"[$;]", raw, maxsplit=1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
 def run_deck(folder, name, text):
     """Writes NAME.sp in `folder`, runs it in batch there and keeps its log as NAME.log."""
     folder = Path(folder)

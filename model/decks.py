@@ -1,10 +1,9 @@
 """Decks of the model bench, written at run time around the header and netlist that signoff gives."""
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from dowel.ngspice import PREAMBLE, SimulationError, run_deck as run  # noqa: F401 (the bench's entry points)
+from dowel.ngspice import PREAMBLE, SimulationError, run_deck as run, statements  # noqa: F401 (the bench's entry points)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,18 +38,6 @@ class CellNodes:
     inputs: tuple
     node1: tuple
     node2: tuple
-
-
-def statements(text):
-    # continuation lines joined; '*' lines and '$' or ';' comments dropped
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"[$;]", raw, maxsplit=1)[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
 
 
 def subcircuits(text):
