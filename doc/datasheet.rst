@@ -219,32 +219,32 @@ between IBIAS and that reference, which we have not separated further. The sweep
 Layout
 ------
 
-The gain cell and its tail bias are drawn with gdstk (``layout/gain_cell.py``, ``make layout``). The limiting
-amplifier places the gain cell three times and the tail bias once. The areas are those of the GDS bounding
-boxes, from the drawn cells' run ``signoff run signoff/gain_cell.toml`` (figure gain_cell.area_um2) in the
-CI run of commit 4d2848a, and from ``make layout`` at commit c6b9952, where Gm2 became 16/0.15 um within the
-same outline:
+The limiting amplifier is drawn with gdstk (``layout/limiting_amp.py``, ``make layout``): three references of
+the one gain cell and one of the tail bias, with straight routes of equal length between the stages and the
+tail gate line along the bottom. The areas are those of the GDS bounding boxes, from ``signoff run
+signoff/gain_cell.toml`` and ``signoff run signoff/limiting_amp.toml`` at commit 263767f (figures
+CELL.area_um2):
 
-=========  ================  ==========
-Cell       Size (um)         Area
-=========  ================  ==========
-gain_cell  36.7 by 32.9      1209 um^2
-la_bias    11.3 by 19.3      218 um^2
-=========  ================  ==========
+============  ================  ==========
+Cell          Size (um)         Area
+============  ================  ==========
+limiting_amp  154.6 by 27.6     4264 um^2
+gain_cell     38.3 by 27.6      1056 um^2
+la_bias       31.9 by 27.6      880 um^2
+============  ================  ==========
 
-.. image:: gain_cell_layout.png
-   :alt: Drawn gain cell, from the tail array at the bottom to the load resistors at the top
+.. image:: limiting_amp_layout.png
+   :alt: Drawn limiting amplifier: the tail bias at the left, then the three gain cells
 
-The drawn gain cell (``make layout-png``), from the tail array at the bottom through the three pairs to the
-load resistors and the VDD rail at the top.
+The drawn limiting amplifier (``make layout-png``), signal from left to right.
 
 Behaviour at the crossings
 --------------------------
 
 Beside the three corners the receiver was run once at the four crossings that the operating range allows
-(``make crossings`` at commit 4c4b5cb, outside CI, schematic with gain_cell and la_bias extracted; design
-notes, section Crossings). Every row of the specification that those benches carry still holds there. At low
-resistor values and 100 C the gain cells lose about 2 dB each, because their tails take a fixed current from
-IBIAS. The transimpedance then falls to 93.7 dBOhm and the chain no longer limits fully at 20 uApp. OUTP - OUTN
-reaches at least 0.29 V at the eye centre against a static swing of 0.32 to 0.34 V a side, with every bit still
-right. A CDR that needs a fixed input swing should take this into account.
+(``make crossings`` at commit 263767f, outside CI, limiter extracted; design notes, section Crossings). Every
+row of the specification that those benches carry still holds there. The limiter's tails follow its load
+resistors, so each gain cell stays within 0.43 dB of its tt gain, and the chain still limits at 5 uApp: its
+least eye-centre output is at least 76% of that at 20 uApp at every corner and crossing. The front end and the
+buffer run on fixed currents, so the transimpedance is lowest at the hot crossings with low resistors (101.5
+dBOhm at ff_hot_low) and the static output swing follows the buffer's loads, from 0.35 to 0.45 V a side.
