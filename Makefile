@@ -146,13 +146,14 @@ datasheet-curves: $(PACKAGES)
 	  --corner tt --corner ss_hot
 
 # test-mode search at tt on 41 injected offsets from -14 to +14 uA, about 40 minutes on two cores
+SWEEP_CORES ?= 2
 test-mode-code: $(PACKAGES) layout cosim
 	$(PYTHON) doc/datasheet_plots.py deck build/datasheet/test_mode_sweep.sp
-	signoff sim benches/datasheet.toml test_mode_sweep --corner tt --samples 0 -j 2 \
+	signoff sim benches/datasheet.toml test_mode_sweep --corner tt --samples 0 -j $(SWEEP_CORES) \
 	  --at input_offset=$(TEST_MODE_OFFSETS) --out $(TEST_MODE_CODE)
 	name="signoff sim benches/datasheet.toml test_mode_sweep --corner tt, commit $$(git rev-parse --short HEAD)"; \
 	$(PYTHON) doc/datasheet_plots.py test-mode-code $(TEST_MODE_CODE)/spec \
-	  "$$name, gain_cell and la_bias extracted" doc/test_mode_code.png
+	  "$$name, limiting_amp extracted" doc/test_mode_code.png
 
 # Bathtubs of the model over PRBS7 and PRBS15 at the three corners, from the bench model's runs:
 # doc/bathtubs.png and build/bathtubs/figures.txt
