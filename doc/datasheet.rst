@@ -58,9 +58,10 @@ Performance
 
 The table holds every row of the specification and every row of the project's own, with its limit, the
 value at each corner and the worst over the corners that the row names. Source says which netlist made the
-figure. "Schematic with gain_cell and la_bias extracted" means that the drawn gain cells and their tail bias
-were simulated from their layout (capacitance only), and every other block as transistors with estimated
-wire loads. Rows of the model say model. A row whose bench does not exist yet reads not built, and a row
+figure. "Schematic with limiting_amp extracted" means that the drawn limiting amplifier (its three gain cells,
+their tail bias and the wiring between them) was simulated from its layout (capacitance only), and every other
+block as transistors with estimated wire loads. "Schematic with gain_cell and la_bias extracted" marks the
+benches that place the gain cell and its bias alone. Rows of the model say model. A row whose bench does not exist yet reads not built, and a row
 listed as open in ``signoff/pending`` reads pending.
 
 .. include:: datasheet_rows.rst
@@ -79,16 +80,20 @@ divides the output noise from 1 MHz to 2 GHz by the midband transimpedance.
 Power
 -----
 
-The bench eye of the CI run of commit 6b90100 (schematic with gain_cell and la_bias extracted) printed
-the mean supply power while receiving PRBS7 at 20 uApp:
+The bench eye of the CI run of commit 8d3de7a (schematic with limiting_amp extracted) printed the mean
+supply power while receiving PRBS7 at 20 uApp:
 
 =========  =========  ================
 Corner     Power      Supply current
 =========  =========  ================
-tt         13.1 mW    7.28 mA
-ss_hot     12.5 mW    7.29 mA
-ff_cold    14.1 mW    7.47 mA
+tt         13.5 mW    7.48 mA
+ss_hot     12.8 mW    7.48 mA
+ff_cold    15.0 mW    7.92 mA
 =========  =========  ================
+
+The limiter's tails follow its load resistors and temperature, so its share of the current moves over the
+corners: the three cells' tails take 2.4 mA at tt and from 2.0 to 3.1 mA over the corners and crossings
+(bench cell_op, ``make crossings`` at commit 263767f).
 
 Only the value at tt is a row of the specification (at most 30 mW).
 
@@ -99,7 +104,7 @@ Main curves
    :alt: Differential transimpedance against frequency at tt, ss_hot and ff_cold
 
 Differential transimpedance against frequency with the offset loop closed at the 10 uA mean, at tt, ss_hot
-and ff_cold (bench ac of the CI run of commit 6b90100, schematic with gain_cell and la_bias extracted).
+and ff_cold (bench ac of the CI run of commit 8d3de7a, schematic with limiting_amp extracted).
 The lower corner is the offset loop's crossing and the upper one the chain's bandwidth. The dashed line is
 the specification's 80 dBOhm.
 
@@ -107,7 +112,7 @@ the specification's 80 dBOhm.
    :alt: Eye of OUTP - OUTN at tt
 
 Eye of OUTP - OUTN at tt, two PRBS7 periods at 1 Gb/s and 20 uApp folded after the latency found by
-correlation (bench eye of the CI run of commit 6b90100, schematic with gain_cell and la_bias extracted,
+correlation (bench eye of the CI run of commit 8d3de7a, schematic with limiting_amp extracted,
 ``python3 -m dowel.eyeplot``).
 
 .. image:: input_noise.png
@@ -115,7 +120,7 @@ correlation (bench eye of the CI run of commit 6b90100, schematic with gain_cell
 
 Input-referred noise density, the output noise density of ``.noise`` over the magnitude of the
 transimpedance at each frequency, from 1 MHz to 2 GHz at tt and ss_hot (bench noise of the CI run of
-commit 6b90100, schematic with gain_cell and la_bias extracted). The density is near 6.5 pA/rtHz from 100
+commit 8d3de7a, schematic with limiting_amp extracted). The density is near 6.2 to 6.5 pA/rtHz from 100
 to 300 MHz and rises towards both ends of the band.
 
 .. image:: bathtubs.png
@@ -123,9 +128,11 @@ to 300 MHz and rises towards both ends of the band.
 
 BER bathtubs and the sensitivity at a BER of 1e-12, drawn by the Python model over whole PRBS7 and PRBS15
 periods at tt, ss_hot and ff_cold, with the noise density of ``.noise`` and the model's ISI (model, its
-parameters fitted from the bench model's block runs with gain_cell and la_bias extracted; ``make bathtubs``
-at commit 22e1a41). The sensitivity over PRBS15 is 5.6, 5.4 and 5.7 uApp at tt, ss_hot and ff_cold, and
-the eye at 20 uApp is open over 0.85 UI or more at a BER of 1e-12. The figure is made by ``make bathtubs``,
+parameters fitted from the bench model's block runs with limiting_amp extracted; ``make bathtubs`` at commit
+8d3de7a). With the threshold at the centre the sensitivity over PRBS15 is 6.0, 5.7 and 6.6 uApp at tt,
+ss_hot and ff_cold, and the eye at 20 uApp is open over 0.86 UI or more at a BER of 1e-12. The row
+sensitivity takes the worse of PRBS7 and PRBS15 with the threshold 2 uA off centre, the specification's
+residual offset, on either side: 11.6, 11.1 and 12.6 uApp. The figure is made by ``make bathtubs``,
 not by ``make datasheet``.
 
 .. image:: gain_cell_vs_pair.png
@@ -133,8 +140,8 @@ not by ``make datasheet``.
 
 Response of one active-feedback gain cell beside the best resistively loaded pair on the same tail current,
 at the same output level and with the same load, at tt (bench gbw_advantage, ``make gbw-plot`` at commit
-c6b9952, gain cell extracted, pairs on their schematic with 8 fF of wiring on each output). The cell's
-gain-bandwidth is 1.11 times the pair's at tt. The figure is made by ``make gbw-plot``, not by
+8d3de7a, gain cell and its bias extracted, pairs on their schematic with 8 fF of wiring on each output). The
+cell's gain-bandwidth is 1.35 times the pair's at tt. The figure is made by ``make gbw-plot``, not by
 ``make datasheet``.
 
 The curves of transimpedance and noise are made by ``make datasheet-curves`` from a named run folder
@@ -205,12 +212,12 @@ check of DONE in step 5 is part of the reading.
 
 Reading of the search against the part's open-loop offset at tt, over 41 offsets from -14 to +14 uA injected
 at the photodiode node (``make test-mode-code``: ``signoff sim benches/datasheet.toml test_mode_sweep
---corner tt`` at commit 4b81af9, schematic with gain_cell and la_bias extracted, controller as its Verilator
-model). The deck is the bench test_mode with one more current source, and the open-loop offset of each point
+--corner tt`` at commit 4f9079e, schematic with limiting_amp extracted,
+controller as its Verilator model). The deck is the bench test_mode with one more current source, and the open-loop offset of each point
 comes from that bench's own DC sweep. The lower plot gives the reading minus the offset against the
 quantisation of plus and minus 0.25 uA and the specification's 1.5 uA.
 
-The error stays within 0.45 uA over the whole range, but it grows with the offset, because the DAC's step is
+The error reaches at most 0.450 uA (at +13.3 uA), and it grows with the offset, because the DAC's step is
 slightly below its nominal 0.5 uA. In the same sweep at commit fc210bf, with the gain cell's first Gm2, an ideal
 search with a step of 0.4875 to 0.4925 uA returned the same code as the part at 37 to 39 of the 41 points,
 against 29 with a step of exactly 0.5 uA, so the step is about 2% small at tt. The DAC's own bench compares each unit with the DAC's reference current (0.22% at tt), so the rest lies

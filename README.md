@@ -20,36 +20,36 @@ DAC, a StrongARM latch and a search controller in SystemVerilog.
 ## Results
 
 Every figure below comes from one whole run, `signoff run signoff/receiver.toml` as `.ci/run` starts it, made
-on a clean clone of commit 6b90100 on 2026-12-23 (27 minutes for the whole CI script on 8 cores, with an
-empty HOME). In every bench of that run the gain cell and its tail bias are extracted from their drawn layout
-(capacitance only), and every other block is transistors with estimated wire loads. "Extracted" below means
-that limiter. Corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 100 C, high res and cap) and ff_cold (1.89 V,
-0 C, low res and cap). Each value is the worst over the corners the row names. The run ends SIGNOFF PASS,
-and `signoff/pending` is empty.
+on a clean clone of commit 8d3de7a on 2026-12-24 (12 minutes 53 seconds for the whole CI script on 8 cores,
+with an empty HOME). In every bench of that run the limiting amplifier (its three gain cells, their tail bias
+and the wiring between them) is extracted from its drawn layout (capacitance only), and every other block is
+transistors with estimated wire loads. "Extracted" below means that limiter. Corners are tt (1.8 V, 27 C),
+ss_hot (1.71 V, 100 C, high res and cap) and ff_cold (1.89 V, 0 C, low res and cap). Each value is the worst
+over the corners the row names. The run ends SIGNOFF PASS, and `signoff/pending` is empty.
 
 | Row | Limit | Value | Corner | From |
 |---|---|---|---|---|
 | function_typical (bits correct) | 254 | 254 | tt | extracted, bench eye |
 | function (bits correct) | 254 | 254 | every corner | extracted, bench eye |
-| transimpedance | at least 80 dBOhm | 99.2 dBOhm | ff_cold | extracted, bench ac |
-| bandwidth | at least 700 MHz | 1262 MHz | ss_hot | extracted, bench ac |
-| lf_cutoff | at most 1 MHz | 0.54 MHz | tt | extracted, bench ac |
-| noise | at most 0.7 uA rms | 0.31 uA rms | ss_hot | extracted, bench noise (.noise) |
-| offset (30 seeds, 3 sigma) | within 2 uA | -0.02 to +0.03 uA | tt | extracted, bench offset |
-| power | at most 30 mW | 13.1 mW | tt | extracted, bench eye |
+| transimpedance | at least 80 dBOhm | 104.2 dBOhm | ff_cold | extracted, bench ac |
+| bandwidth | at least 700 MHz | 1368 MHz | ss_hot | extracted, bench ac |
+| lf_cutoff | at most 1 MHz | 0.79 MHz | ff_cold | extracted, bench ac |
+| noise | at most 0.7 uA rms | 0.34 uA rms | ss_hot | extracted, bench noise (.noise) |
+| offset (30 seeds, 3 sigma) | within 2 uA | -0.02 to +0.02 uA | tt | extracted, bench offset |
+| power | at most 30 mW | 13.5 mW | tt | extracted, bench eye |
 | test_code | at most 1.5 uA | 0.25 uA | tt | extracted with the RTL, bench test_mode |
-| test_code_mismatch (5 seeds) | at most 1.5 uA | 0.29 uA | tt | extracted with the RTL, bench test_mode |
-| tia_stability | at least 45 deg | 68.4 deg | ss_hot | extracted, bench stability |
-| gain_cell_stability | at most 1 dB | 0.01 dB | tt | extracted, bench stability |
-| offset_loop_stability | at least 45 deg | 66.2 deg | ss_hot | extracted, bench stability |
-| model_agreement | at most 10% | 2.7% | ss_hot | model against extracted, bench model |
+| test_code_mismatch (5 seeds) | at most 1.5 uA | 0.30 uA | tt | extracted with the RTL, bench test_mode |
+| tia_stability | at least 45 deg | 67.2 deg | ss_hot | extracted, bench stability |
+| gain_cell_stability | at most 1 dB | 0.16 dB | ff_cold | extracted, bench stability |
+| offset_loop_stability | at least 45 deg | 70.7 deg | ff_cold | extracted, bench stability |
+| model_agreement | at most 10% | 4.1% | ss_hot | model against extracted, bench model |
 | controller_bench (errors) | 0 | 0 | | RTL in Icarus, bench controller |
 | controller_reset (unknown outputs) | 0 | 0 | | RTL in Icarus, bench controller |
 | controller_setup | at least 0 ns | 1.67 ns | slow (ss_100C_1v60) | routed on sky130hd, bench controller_flow |
 | controller_hold | at least 0 ns | 0.19 ns | fast (ff_n40C_1v95) | routed on sky130hd, bench controller_flow |
 | controller_routing (violations) | 0 | 0 | | routed on sky130hd, bench controller_flow |
-| jitter (stretch) | at most 0.1 UI | 0.010 UI | ff_cold | extracted, bench eye |
-| sensitivity (stretch) | at most 15 uApp | 4.85 uApp | ff_cold | model, bench model (PRBS7) |
+| jitter (stretch) | at most 0.1 UI | 0.012 UI | ff_cold | extracted, bench eye |
+| sensitivity (stretch) | at most 15 uApp | 12.6 uApp | ff_cold | model, bench model (worse of PRBS7 and PRBS15, threshold 2 uA off centre) |
 
 The project's own rows, from its design review, are in the same run:
 
@@ -57,31 +57,36 @@ The project's own rows, from its design review, are in the same run:
 |---|---|---|---|---|
 | latch_decision (wrong decisions at plus and minus 1 mV) | 0 | 0 | every corner | schematic, bench latch |
 | test_code_corners (whole receiver in test mode) | at most 1.5 uA | 0.25 uA | ss_hot, ff_cold | extracted with the RTL, bench test_mode |
-| test_settling (every decision of the search against settled) | at most 0.1 uA | 0.028 uA | ss_hot | extracted with the RTL, bench test_mode |
-| saturation (conducting devices within 50 mV of VDSAT) | 0 | 0 | every corner | extracted, bench op |
-| open_loop_offset (30 seeds, 3 sigma) | within 15.5 uA | -6.1 to +6.5 uA | tt | extracted, bench open_loop |
+| test_settling (every decision of the search against settled) | at most 0.1 uA | 0.030 uA | ss_hot | extracted with the RTL, bench test_mode |
+| saturation (devices above 1 nA within 50 mV of VDSAT, means of 10, -10 and 30 uA) | 0 | 0 | every corner | extracted, bench op |
+| limiter_startup (after a 1 us supply ramp, to 1% of the operating current) | at most 1 us | 0.0005 us | every corner | extracted, bench limiter_startup |
+| open_loop_offset (30 seeds, 3 sigma) | within 15.5 uA | -7.1 to +6.7 uA | tt | extracted, bench open_loop |
 | level_shift_match (30 seeds, sigma) | at most 2.8 mV | 2.5 mV | tt | extracted, bench open_loop |
-| loop_range (mean input from -10 to +30 uA) | at most 2 uA | 0.053 uA | ff_cold | extracted, bench loop_range |
-| offset_under_data (30 seeds, 3 sigma, under PRBS7) | within 2 uA | -0.55 to +0.70 uA | tt | extracted, bench offset_under_data |
-| gbw_advantage (cell's gain-bandwidth over the best resistively loaded pair's) | at least 1 | 1.05 | ff_cold | extracted cell, bench gbw_advantage |
-| model_bandwidth | at least 700 MHz | 1296 MHz | ss_hot | model, bench model |
+| loop_range (mean input from -10 to +30 uA, through the gain under data) | at most 2 uA | 1.37 uA | ff_cold | extracted, bench loop_range |
+| offset_under_data (30 seeds, 3 sigma, under PRBS7, its own mean included) | within 2 uA | -1.46 to +0.63 uA | tt | extracted, bench offset_under_data |
+| gbw_advantage (cell's gain-bandwidth over the best resistively loaded pair's) | at least 1 | 1.32 | ss_hot | extracted cell, bench gbw_advantage |
+| model_bandwidth | at least 700 MHz | 1424 MHz | ss_hot | model, bench model |
 
 The planted faults are all caught in the same CI run: the error amplifier's inputs swapped (row
 offset_loop_stability), the TIA feedback resistor drawn at a quarter of its width (row model_bandwidth,
 through the model), and a trial bit kept on the wrong decision in the controller (row controller_bench).
-The drawn cells have their own run, `signoff run signoff/gain_cell.toml`, in the same CI script: DRC in KLayout
-and Magic, LVS, extraction and the row gain_cell_stability on the extracted cell all pass, the planted missing
-contact fails LVS as it must, and the run ends SIGNOFF PASS. The gain cell covers 1209 um^2 and its tail bias
-218 um^2. The routed controller is 123 cells (966 um^2 of cells) on a 60 by 60 um die.
+The drawn blocks have their own runs in the same CI script, and both end SIGNOFF PASS: `signoff run
+signoff/gain_cell.toml` (the gain cell and its tail bias alone: DRC in KLayout and Magic, LVS, extraction, the
+row gain_cell_stability on the extracted cell, and the planted missing contact, which fails LVS as it must) and
+`signoff run signoff/limiting_amp.toml` (the same checks on the assembly, and the project's row limiter_gain,
+at least 30 dB: 36.7 dB at ff_cold, extracted). The limiting amplifier covers 4264 um^2, of which each gain cell
+1056 um^2 and the tail bias 880 um^2. The routed controller is 123 cells (966 um^2 of cells) on a 60 by 60 um
+die.
 
 ![Eye at tt](doc/eye_tt.png)
 
 The eye above is the tt run of the bench eye in the same sign-off run (extracted): two PRBS7 periods at
-1 Gb/s and 20 uApp, folded after the latency found by correlation. Acquisition after power-up and after
-TEST_EN falls was measured outside CI, at tt with the present cell (design notes, section Acquisition): with
-data flowing, the offset settles within 0.1 uA 6.2 us after power-up and 12.4 us after TEST_EN falls, and the
-bits are right after 1.5 us and 2 ns. With the gain cell's first Gm2 the same runs gave 6.0 and 9.4 us at tt,
-and 6.4 and 12.6 us at ss_hot, which has not been rerun.
+1 Gb/s and 20 uApp, folded after the latency found by correlation. At the four crossings of the operating range
+(`make crossings` at commit 263767f, outside CI) every row that those benches carry holds, each gain cell
+stays within 0.43 dB of its tt gain, and the chain still limits at 5 uApp (design notes, section Crossings).
+Acquisition after power-up and after TEST_EN falls was measured outside CI with an earlier limiter and offset
+loop (design notes, section Acquisition: 6.2 and 12.4 us at tt for the offset to settle within 0.1 uA) and has
+not been rerun with the present ones.
 
 The IP as a user needs it (pins, conditions, every row at each corner, test mode, acquisition and the main
 curves) is in `doc/datasheet.rst`. The design and its failures are in `doc/design_notes.rst`, the review
