@@ -155,9 +155,9 @@ The offset loop needs no calibration, but it takes some microseconds to settle a
 after TEST_EN falls. The figures below come from the benches acquisition_power_up and acquisition_test_en, run
 outside CI with ``signoff sim signoff/receiver.toml acquisition_power_up acquisition_test_en --corner
 tt,ss_hot`` on the nominal part (schematic with gain_cell and la_bias extracted), at commit 4d2848a with the
-gain cell's first Gm2 (8/0.25 um). With the present cell they were rerun at tt only (commit c34c8d6), and
-the offset then settles 6.2 us after power-up and 12.4 us after TEST_EN falls, with the bits right after
-1.49 us and 2 ns. The table gives the first runs. Both run the whole receiver
+gain cell's first Gm2 (8/0.25 um). With the present limiter and offset loop they were rerun at tt only
+(commit 4f9079e, schematic with limiting_amp extracted): the offset then settles 5.2 us after power-up and
+11.9 us after TEST_EN falls, with the bits right after 1.49 us and 2 ns. The table gives the first runs. Both run the whole receiver
 for 25 us with PRBS7 at 20 uApp. The first ramps the supply from 0 in 1 us with every capacitor empty, and the
 second starts in test mode and lowers TEST_EN at 10 ns. Bits are settled from the first bit after which none
 is wrong, and the offset is settled once the mean output of every later pattern period stays within 0.1 uA of

@@ -165,7 +165,8 @@ name; "every corner" means tt, ss_hot and ff_cold.
        power-up, and test mode keeps the amplifier biased with its inputs tied and holds vint at the
        replica's level, so that the loop restarts where test mode leaves it. Offset
        settled 9.4 us after TEST_EN falls at tt (10.5 us before), 6.0 us after power-up; bits after 2 ns
-       and 1.5 us (design notes, section Acquisition).
+       and 1.5 us (design notes, section Acquisition). With the present limiter and loop, at tt only
+       (commit 4f9079e): 11.9 and 5.2 us.
      - Benches acquisition_power_up and acquisition_test_en at tt and ss_hot, outside CI, with no row.
    * - R8
      - The README's two commands did not set up a fresh machine: ``make cosim eye`` stopped in the eye plot

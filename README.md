@@ -84,9 +84,10 @@ The eye above is the tt run of the bench eye in the same sign-off run (extracted
 1 Gb/s and 20 uApp, folded after the latency found by correlation. At the four crossings of the operating range
 (`make crossings` at commit 263767f, outside CI) every row that those benches carry holds, each gain cell
 stays within 0.43 dB of its tt gain, and the chain still limits at 5 uApp (design notes, section Crossings).
-Acquisition after power-up and after TEST_EN falls was measured outside CI with an earlier limiter and offset
-loop (design notes, section Acquisition: 6.2 and 12.4 us at tt for the offset to settle within 0.1 uA) and has
-not been rerun with the present ones.
+Acquisition was measured outside CI at tt with the present design (`signoff sim signoff/receiver.toml
+acquisition_power_up acquisition_test_en --corner tt` at commit 4f9079e, extracted): with data flowing, the
+offset settles within 0.1 uA 5.2 us after power-up and 11.9 us after TEST_EN falls, and the bits are right
+after 1.5 us and 2 ns. ss_hot was not rerun.
 
 The IP as a user needs it (pins, conditions, every row at each corner, test mode, acquisition and the main
 curves) is in `doc/datasheet.rst`. The design and its failures are in `doc/design_notes.rst`, the review
