@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dowel.ngspice import PREAMBLE, SimulationError, run_deck, statements  # noqa: E402
+from dowel.ngspice import PREAMBLE, SimulationError, run_deck, subcircuits  # noqa: E402
 
 KIT = {
     "sky130_fd_pr__nfet_01v8": "nfet",
@@ -37,19 +37,11 @@ MEANS = [("10ua", 10e-6), ("minus10ua", -10e-6), ("30ua", 30e-6)]
 
 
 def read_subcircuits(texts):
+    """Each subcircuit's instances as (instance, model or cell) pairs, over several netlists."""
     cells = {}
     for text in texts:
-        name = None
-        for line in statements(text):
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                name = words[1]
-                cells.setdefault(name, [])
-            elif words[0].lower().startswith(".ends"):
-                name = None
-            elif name and words[0].lower().startswith("x"):
-                positional = [w for w in words[1:] if "=" not in w]
-                cells[name].append((words[0].lower(), positional[-1]))
+        for name, (_, instances) in subcircuits(text).items():
+            cells.setdefault(name, []).extend((words[0], words[-1]) for words in instances)
     return cells
 
 

@@ -36,6 +36,22 @@ def statements(text):
     return lines
 
 
+def subcircuits(text):
+    """Ports and instances (X lines) of every subcircuit in a netlist, names in lower case."""
+    cells = {}
+    name = None
+    for line in statements(text.lower()):
+        words = line.split()
+        if words[0] == ".subckt":
+            name = words[1]
+            cells[name] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0].startswith(".ends"):
+            name = None
+        elif name and words[0][0] == "x":
+            cells[name][1].append([word for word in words if "=" not in word])
+    return cells
+
+
 def run_deck(folder, name, text):
     """Writes NAME.sp in `folder`, runs it in batch there and keeps its log as NAME.log."""
     folder = Path(folder)

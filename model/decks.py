@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from dowel.ngspice import PREAMBLE, SimulationError, run_deck as run, statements  # noqa: F401 (the bench's entry points)
+from dowel.ngspice import PREAMBLE, SimulationError, run_deck as run, subcircuits  # noqa: F401 (the bench's entry points)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,22 +38,6 @@ class CellNodes:
     inputs: tuple
     node1: tuple
     node2: tuple
-
-
-def subcircuits(text):
-    """Ports and instances (X lines) of every subcircuit in a netlist, names in lower case."""
-    cells = {}
-    name = None
-    for line in statements(text.lower()):
-        words = line.split()
-        if words[0] == ".subckt":
-            name = words[1]
-            cells[name] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0].startswith(".ends"):
-            name = None
-        elif name and words[0][0] == "x":
-            cells[name][1].append([word for word in words if "=" not in word])
-    return cells
 
 
 def nfets(cells, cell, path, nets):

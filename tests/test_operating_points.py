@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from dowel.ngspice import statements
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "op_netlist"
 MOS_LINE = re.compile(r"^\s*(x\S+)\s.*?\b(sky130_fd_pr__[np]fet_01v8)\b", re.IGNORECASE)
@@ -83,9 +85,9 @@ def test_extracted_cell_replaces_its_schematic():
 
 def test_dollar_comment_is_not_a_model():
     text = "xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15   $ 15.5 uA, VDSAT\n"
-    assert SCRIPT.statements(text) == ["xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
+    assert statements(text) == ["xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
     text = "xm1 d g s b sky130_fd_pr__pfet_01v8 w=1 ; 20 uA\n+ l=0.5\n"
-    assert SCRIPT.statements(text) == ["xm1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.5"]
+    assert statements(text) == ["xm1 d g s b sky130_fd_pr__pfet_01v8 w=1 l=0.5"]
 
 
 def write_run(folder, rows, ends=None):
