@@ -17,7 +17,7 @@ xmn1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=1.45 p
 xmn2 pb IREF ns VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=11.6 pd=84.64 ps=84.64   $ K = 8, so 4 at the current ratio
 xrs ns VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.5   $ about 5.9 kOhm, the loads' width so that it tracks their sheet and heads
 
-* pfet mirror, long enough that 1.71 to 1.89 V moves the current by less than 1%
+* pfet mirror, long enough that 1.71 to 1.89 V moves the current by less than 2% (1.7% at tt)
 xmp2 pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmp1 IREF pb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
