@@ -1,5 +1,9 @@
-"""Command of the bench model: block decks, fits, the whole receiver's ac and .noise, and the model's figures."""
+"""Command of the bench model: block decks, fits, the whole receiver's ac and .noise, and the model's figures.
 
+    python3 -m model.bench [receiver | receiver_2g]
+"""
+
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -10,6 +14,7 @@ from dowel.wrdata import DataError, read_table
 from model import ber, decks, fit
 from model.decks import NetlistError, SimulationError
 from model.fit import FitError
+from model.variants import RECEIVER, VARIANTS
 
 FIGURES = ("bandwidth_error_pct", "sensitivity_uapp", "bandwidth_mhz")
 # The decision threshold is put this far off the signal's middle, referred to the input: the residual offset
@@ -17,13 +22,13 @@ FIGURES = ("bandwidth_error_pct", "sensitivity_uapp", "bandwidth_mhz")
 INPUT_OFFSET = 2e-6
 
 
-def run_decks(folder, header, netlist):
-    cells = decks.netlist_cells(netlist)
-    decks.run(folder, "chain", decks.chain_deck(header, netlist, cells))
+def run_decks(folder, header, netlist, variant=RECEIVER):
+    cells = decks.netlist_cells(netlist, variant)
+    decks.run(folder, "chain", decks.chain_deck(header, netlist, cells, variant))
     levels = fit.read_print(folder / "levels.txt", "levels", 4)
     main_level, dummy_level, sense_level = levels[:3]
-    decks.run(folder, "loop", decks.loop_deck(header, netlist, sense_level, main_level, dummy_level))
-    decks.run(folder, "receiver", decks.receiver_deck(header, netlist))
+    decks.run(folder, "loop", decks.loop_deck(header, netlist, sense_level, main_level, dummy_level, variant))
+    decks.run(folder, "receiver", decks.receiver_deck(header, netlist, variant))
 
 
 def transistors(folder):
@@ -44,16 +49,18 @@ def sensitivities(receiver, sigma, offset=INPUT_OFFSET):
     return ber.worst_sensitivity(eyes, sigma, offset * receiver.midband())
 
 
-def figures(folder):
-    receiver = fit.receiver(folder)
+def figures(folder, variant=RECEIVER):
+    receiver = fit.receiver(folder, variant)
     found, noise_freq, density = transistors(folder)
     model_bandwidth = receiver.bandwidth_mhz()
-    sigma = receiver.output_noise(noise_freq, density)
+    sigma = receiver.output_noise(noise_freq, density, *variant.noise_band)
     (worst, pattern, sign), cases = sensitivities(receiver, sigma)
     each = ", ".join(f"{name} {offset * INPUT_OFFSET * 1e6:+.0f} uA {value * 1e6:.3f}"
                      for (name, offset), value in cases.items())
+    low, high = variant.noise_band
     notes = [f"transistors {found['bandwidth_mhz']:.1f} MHz, {found['transimpedance_dbohm']:.2f} dBOhm; "
-             f"model {receiver.transimpedance_dbohm():.2f} dBOhm; output noise {sigma * 1e3:.3f} mV rms",
+             f"model {receiver.transimpedance_dbohm():.2f} dBOhm; output noise {sigma * 1e3:.3f} mV rms "
+             f"from {low / 1e6:.0f} MHz to {high / 1e9:.0f} GHz at {variant.bit_rate / 1e9:.0f} Gb/s",
              f"sensitivity_uapp is the worst of PRBS7 and PRBS15 with the threshold at plus and minus "
              f"{INPUT_OFFSET * 1e6:.0f} uA of input offset ({each} uApp), here {pattern} at "
              f"{sign * INPUT_OFFSET * 1e6:+.0f} uA",
@@ -62,7 +69,11 @@ def figures(folder):
             "sensitivity_uapp": worst * 1e6, "bandwidth_mhz": model_bandwidth}, notes
 
 
-def main():
+def main(argv=()):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench")
+    parser.add_argument("receiver", nargs="?", default=RECEIVER.name, choices=sorted(VARIANTS),
+                        help="the top cell that the model describes")
+    variant = VARIANTS[parser.parse_args(list(argv)).receiver]
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
     folder, header, netlist = (os.environ.get(name) for name in names)
     if not (folder and header and netlist):
@@ -71,8 +82,8 @@ def main():
         return 2
     folder = Path(folder)
     try:
-        run_decks(folder, header, netlist)
-        found, notes = figures(folder)
+        run_decks(folder, header, netlist, variant)
+        found, notes = figures(folder, variant)
     except (SimulationError, NetlistError, DataError, MeasureError, FitError) as error:
         print(f"Error: model bench: {error}", file=sys.stderr)
         return 1
@@ -84,4 +95,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -4,10 +4,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dowel.ngspice import PREAMBLE, SimulationError, run_deck as run, subcircuits  # noqa: F401 (the bench's entry points)
+from model.variants import RECEIVER
 
 ROOT = Path(__file__).resolve().parent.parent
 
-CELLS = (1, 2, 3)
 SWEEP = "dec 20 100k 20g"
 LOOP_SWEEP = "dec 20 100 100meg"
 
@@ -22,9 +22,6 @@ LIMIT_DRIVE = 0.3
 # most of its tail
 FEEDBACK_DRIVE = "0.4m"
 
-LIMITER = "limiting_amp"
-# the limiter's ports in the chain deck: INP INN OUTP OUTN IREF VDD VSS
-LIMITER_NETS = ("lad", "lsm", "lap", "lan", "ila", "vdd", "0")
 NFET = "sky130_fd_pr__nfet_01v8"
 
 
@@ -56,21 +53,22 @@ def nfets(cells, cell, path, nets):
             yield name(pins[1]), {name(pins[0]), name(pins[2])}
 
 
-def limiter_cells(netlist_text, schematic_text):
-    """Nets of the three cells inside the limiter, traced from its input through the nfet pairs.
+def limiter_cells(netlist_text, schematic_text, variant=RECEIVER):
+    """Nets of the cells inside the limiter, traced from its input through the nfet pairs.
 
     The limiter may come as the schematic with its cells extracted, or as one extracted block whose inner nets
     carry names of its own, so they are found by connection. The channels of the two halves of a pair meet at
     its tail, and what is left is its drains: Gm1's are node 1, Gm2's are node 2, and node 2 of one cell is
     the input of the next.
     """
+    limiter, nets = variant.limiter, variant.limiter_nets
     cells = subcircuits(netlist_text)
-    if LIMITER not in cells:
+    if limiter not in cells:
         cells.update({name: body for name, body in subcircuits(schematic_text).items() if name not in cells})
-    if LIMITER not in cells:
-        raise NetlistError(f"no subcircuit {LIMITER} in the netlist or in circuits/limiting_amp.sp")
+    if limiter not in cells:
+        raise NetlistError(f"no subcircuit {limiter} in the netlist or in circuits/{limiter}.sp")
     channels = {}
-    for gate, ends in nfets(cells, LIMITER, "xla", LIMITER_NETS):
+    for gate, ends in nfets(cells, limiter, "xla", nets):
         channels.setdefault(gate, set()).update(ends)
 
     def drains(pair, seen):
@@ -85,27 +83,32 @@ def limiter_cells(netlist_text, schematic_text):
         # a pair's plus gate drives its minus drain
         return found[1], found[0]
 
-    inputs, found = LIMITER_NETS[:2], []
-    seen = set(LIMITER_NETS) - set(LIMITER_NETS[2:4])
-    for _ in CELLS:
+    # node 2 of the sense cell and of the last one are ports, so they are new nets to the trace
+    inputs, outputs, sense = nets[:2], nets[2:4], nets[4:6] if variant.sense_cell else ()
+    found = []
+    seen = set(nets) - set(outputs) - set(sense)
+    for _ in variant.cell_numbers:
         node1 = drains(inputs, seen)
         seen |= set(node1)
         node2 = drains(node1, seen)
         seen |= set(node2)
         found.append(CellNodes(inputs, node1, node2))
         inputs = node2
-    if found[-1].node2 != LIMITER_NETS[2:4]:
-        raise NetlistError(f"the last cell drives {found[-1].node2}, not the limiter's outputs {LIMITER_NETS[2:4]}")
+    if found[-1].node2 != outputs:
+        raise NetlistError(f"the last cell drives {found[-1].node2}, not the limiter's outputs {outputs}")
+    if variant.sense_cell and found[variant.sense_cell - 1].node2 != sense:
+        raise NetlistError(f"cell {variant.sense_cell} drives {found[variant.sense_cell - 1].node2}, not the "
+                           f"limiter's sense ports {sense}")
     return tuple(found)
 
 
-def netlist_cells(netlist):
+def netlist_cells(netlist, variant=RECEIVER):
     """The cells' nets for the netlist file that signoff gives."""
-    return limiter_cells(Path(netlist).read_text(), limiter_schematic())
+    return limiter_cells(Path(netlist).read_text(), limiter_schematic(variant), variant)
 
 
-def limiter_schematic():
-    return (ROOT / "circuits" / "limiting_amp.sp").read_text()
+def limiter_schematic(variant=RECEIVER):
+    return (ROOT / "circuits" / f"{variant.limiter}.sp").read_text()
 
 
 def voltage(net):
@@ -117,17 +120,21 @@ def differential(pair):
     return f"{voltage(pair[0])} - {voltage(pair[1])}"
 
 
-def includes(header, netlist):
+def includes(header, netlist, variant=RECEIVER):
     lines = [f'.include "{header}"', f'.include "{netlist}"']
     # a limiter drawn as one block comes in the netlist itself
-    if LIMITER not in subcircuits(Path(netlist).read_text()):
-        lines.append(f'.include "{ROOT}/circuits/limiting_amp.sp"')
+    if variant.limiter not in subcircuits(Path(netlist).read_text()):
+        lines.append(f'.include "{ROOT}/circuits/{variant.limiter}.sp"')
     return lines
 
 
-def chain_deck(header, netlist, cells):
+def bias_line(variant):
+    return f"xbias ibias vbp vbpls {' '.join(variant.bias_outputs)} vdd 0 {variant.bias}"
+
+
+def chain_deck(header, netlist, cells, variant=RECEIVER):
     lines = ["* Signal path in place, without the offset loop, written by model/decks.py"]
-    lines += includes(header, netlist)
+    lines += includes(header, netlist, variant)
     lines += [
         "vdd vdd 0 {vdd}",
         "",
@@ -141,23 +148,34 @@ def chain_deck(header, netlist, cells):
         "",
         "ibias 0 ibias dc 20u",
         "rbias ibias 0 10meg",
-        "xbias ibias vbp vbpls ila icml idac iloop vdd 0 bias",
+        bias_line(variant),
         "ridac idac 0 10k",
         "riloop iloop 0 10k",
         "",
-        "xtiam in in tiam vbp vdd 0 tia",
-        "xtiad ind ind tiad vbp vdd 0 tia",
+        f"xtiam in in tiam vbp vdd 0 {variant.tia}",
+        f"xtiad ind ind tiad vbp vdd 0 {variant.tia}",
         "xcdum ind 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2",
         "xlsm tiam lsm vbpls vdd 0 level_shift",
         "xlsd tiad lsd vbpls vdd 0 level_shift",
         "",
         "* series source that drives the limiting operating points",
         "vdrive lsd lad dc 0",
-        f"xla {' '.join(LIMITER_NETS)} {LIMITER}",
+        f"xla {' '.join(variant.limiter_nets)} {variant.limiter}",
         "xbuf lap lan outp outn icml vdd 0 cml_buffer",
         "vlow low 0 0",
         "xlatch outp outn low low comp vdd 0 strongarm_latch",
         "",
+    ]
+    if variant.sense_cell:
+        lines += [
+            "* the loss-of-signal detector on the sense cell's outputs, its wires and its output's load",
+            "xlos sensep sensen ilos low los vdd 0 los_detector",
+            "cwsp sensep 0 8f",
+            "cwsn sensen 0 8f",
+            "clos los 0 10f",
+            "",
+        ]
+    lines += [
         "* wire loads of the receiver and the CDR's input",
         "cwin in 0 8f",
         "cwind ind 0 8f",
@@ -174,7 +192,7 @@ def chain_deck(header, netlist, cells):
         "",
         "* differential current into node 1 and node 2 of each cell",
     ]
-    for index, cell in zip(CELLS, cells):
+    for index, cell in enumerate(cells, 1):
         for node, (plus, minus) in (("n1", cell.node1), ("n2", cell.node2)):
             lines.append(f"i{node}p{index} 0 {plus} dc 0 ac 0")
             lines.append(f"i{node}n{index} {minus} 0 dc 0 ac 0")
@@ -190,16 +208,16 @@ def chain_deck(header, netlist, cells):
     ]
     lines += [f"save {' '.join(saved_nodes(cells))}", f"ac {SWEEP}"]
     lines += signal_lets(cells)
-    lines.append(f"wrdata signal.dat {' '.join(signal_vectors())}")
+    lines.append(f"wrdata signal.dat {' '.join(signal_vectors(len(cells)))}")
     lines.append("alter ipd acmag=0")
-    for index, cell in zip(CELLS, cells):
+    for index, cell in enumerate(cells, 1):
         for node in ("n1", "n2"):
             lines += [f"alter i{node}p{index} acmag=0.5", f"alter i{node}n{index} acmag=0.5", f"ac {SWEEP}"]
             lines += [f"let v1 = {differential(cell.node1)}", f"let v2 = {differential(cell.node2)}"]
             lines.append(f"wrdata inject_{node}_{index}.dat v1 v2")
             lines += [f"alter i{node}p{index} acmag=0", f"alter i{node}n{index} acmag=0"]
     lines.append("* Gmf's tail: node 2 of one cell driven hard, its input balanced")
-    for index, cell in zip(CELLS, cells):
+    for index, cell in enumerate(cells, 1):
         lines += [f"alter in2p{index} dc={FEEDBACK_DRIVE}", f"alter in2n{index} dc={FEEDBACK_DRIVE}", "op"]
         lines += differentials("feedback", [cell.inputs, cell.node1, cell.node2])
         lines += [f"print feedback > feedback_{index}.txt", f"alter in2p{index} dc=0", f"alter in2n{index} dc=0"]
@@ -229,32 +247,32 @@ def saved_nodes(cells):
     return [f"v({node})" for node in dict.fromkeys(nodes)]
 
 
-def signal_vectors():
+def signal_vectors(count):
     vectors = ["v_in", "v_tia", "v_ls"]
-    for cell in CELLS:
+    for cell in range(1, count + 1):
         vectors += [f"vin{cell}", f"v1_{cell}", f"v2_{cell}"]
     return vectors + ["v_out"]
 
 
 def signal_lets(cells):
     lines = ["let v_in = v(in)", "let v_tia = v(tiam)", "let v_ls = v(lsm)"]
-    for index, cell in zip(CELLS, cells):
+    for index, cell in enumerate(cells, 1):
         lines += [f"let vin{index} = {differential(cell.inputs)}", f"let v1_{index} = {differential(cell.node1)}",
                   f"let v2_{index} = {differential(cell.node2)}"]
     return lines + ["let v_out = v(outp) - v(outn)"]
 
 
-def loop_deck(header, netlist, sense_level, main_level, dummy_level):
+def loop_deck(header, netlist, sense_level, main_level, dummy_level, variant=RECEIVER):
     lines = ["* Offset loop alone, sense inputs at the CML level and sinks held at the TIA inputs, written by model/decks.py"]
-    lines += includes(header, netlist)
+    lines += includes(header, netlist, variant)
     lines += [
         "vdd vdd 0 {vdd}",
         "ibias 0 ibias dc 20u",
         "rbias ibias 0 10meg",
-        "xbias ibias vbp vbpls ila icml idac iloop vdd 0 bias",
-        "rila ila 0 10k",
-        "ricml icml 0 10k",
-        "ridac idac 0 10k",
+        bias_line(variant),
+    ]
+    lines += [f"r{name} {name} 0 10k" for name in variant.bias_outputs if name != "iloop"]
+    lines += [
         f"vsp sensep 0 dc {sense_level:.6f} ac 0.5",
         f"vsn sensen 0 dc {sense_level:.6f} ac -0.5",
         f"vmain main 0 dc {main_level:.6f}",
@@ -274,13 +292,13 @@ def loop_deck(header, netlist, sense_level, main_level, dummy_level):
     return "\n".join(lines) + "\n"
 
 
-def receiver_deck(header, netlist):
-    lines = ["* Whole receiver: transimpedance and .noise, as in benches/ac.sp and benches/noise.sp, written by model/decks.py"]
-    lines += includes(header, netlist)
+def receiver_deck(header, netlist, variant=RECEIVER):
+    lines = ["* Whole receiver in its bench fixture: transimpedance and .noise, written by model/decks.py"]
+    lines += includes(header, netlist, variant)
     lines += [
-        f'.include "{ROOT}/circuits/receiver.sp"',
+        f'.include "{ROOT}/circuits/{variant.name}.sp"',
         "ipd 0 pd dc 10u ac 1",
-        f'.include "{ROOT}/benches/receiver_fixture.inc"',
+        f'.include "{ROOT}/{variant.fixture}"',
         ".control",
     ] + PREAMBLE + [
         "op",

@@ -9,8 +9,8 @@ from scipy.optimize import brentq, least_squares
 
 from dowel.wrdata import DataError, read_lines, read_table
 from model.blocks import Buffer, GainCell, LevelShift, OffsetLoop, Tia, laplace
-from model.decks import CELLS
 from model.receiver import Receiver
+from model.variants import RECEIVER
 
 # A fit is refused when its magnitude leaves the data by more than this share of the data's peak, or its
 # phase by more than this angle, anywhere in its band.
@@ -191,9 +191,10 @@ def fit_loop(freq, g):
     return loop
 
 
-def limit_swings(folder):
-    plus = read_print(Path(folder) / "limit_plus.txt", "swing", len(CELLS) + 1)
-    minus = read_print(Path(folder) / "limit_minus.txt", "swing", len(CELLS) + 1)
+def limit_swings(folder, cells=RECEIVER.cells):
+    # each cell's node 2, then the buffer's output
+    plus = read_print(Path(folder) / "limit_plus.txt", "swing", cells + 1)
+    minus = read_print(Path(folder) / "limit_minus.txt", "swing", cells + 1)
     swings = []
     for index, (high, low) in enumerate(zip(plus, minus)):
         if high * low >= 0:
@@ -226,26 +227,27 @@ def tail_limits(folder, cells):
     limited = [read_print(folder / f"nodes_{name}.txt", "nodes", 3 * len(cells)) for name in ("plus", "minus")]
     found = []
     for index, cell in enumerate(cells):
-        v_in, v1, v2 = read_print(folder / f"feedback_{CELLS[index]}.txt", "feedback", 3)
-        I_f = tail(f"cell {CELLS[index]} Gmf", cell.Gm1 * v_in - v1 / cell.R1, cell.Gmf * v2)
+        number = index + 1
+        v_in, v1, v2 = read_print(folder / f"feedback_{number}.txt", "feedback", 3)
+        I_f = tail(f"cell {number} Gmf", cell.Gm1 * v_in - v1 / cell.R1, cell.Gmf * v2)
         steered = []
         for nodes in limited:
             v_in, v1, v2 = nodes[3 * index:3 * index + 3]
             feedback = I_f * math.tanh(cell.Gmf * v2 / I_f)
-            steered.append(tail(f"cell {CELLS[index]} Gm1", v1 / cell.R1 + feedback, cell.Gm1 * v_in))
+            steered.append(tail(f"cell {number} Gm1", v1 / cell.R1 + feedback, cell.Gm1 * v_in))
         found.append(replace(cell, I_1=sum(steered) / len(steered), I_f=I_f))
     return found
 
 
-def receiver(folder):
+def receiver(folder, variant=RECEIVER):
     folder = Path(folder)
     signal = read_table(folder / "signal.dat", "frequency")
     freq = signal.scale
-    swings = limit_swings(folder)
+    swings = limit_swings(folder, variant.cells)
     tia = fit_tia(freq, signal.complex("v_in"), signal.complex("v_tia"))
     shift = fit_level_shift(freq, signal.complex("v_tia"), signal.complex("v_ls"))
     cells = []
-    for index in CELLS:
+    for index in variant.cell_numbers:
         node1 = read_table(folder / f"inject_n1_{index}.dat", "frequency")
         node2 = read_table(folder / f"inject_n2_{index}.dat", "frequency")
         for table in (node1, node2):
@@ -255,10 +257,11 @@ def receiver(folder):
         cells.append(fit_cell(index, freq, (v_in, v1), (node1.complex("v1"), node1.complex("v2")),
                               (node2.complex("v1"), node2.complex("v2")), v2 / v_in, swings[index - 1]))
     cells = tail_limits(folder, cells)
-    buffer = fit_buffer(freq, signal.complex(f"v2_{CELLS[-1]}"), signal.complex("v_out"), swings[-1])
+    buffer = fit_buffer(freq, signal.complex(f"v2_{variant.cells}"), signal.complex("v_out"), swings[-1])
     loop_table = read_table(folder / "loop.dat", "frequency")
     loop = fit_loop(loop_table.scale, loop_table.complex("g"))
-    return Receiver(tia=tia, level_shift=shift, cells=tuple(cells), buffer=buffer, loop=loop)
+    return Receiver(tia=tia, level_shift=shift, cells=tuple(cells), buffer=buffer, loop=loop,
+                    unit_interval=variant.unit_interval)
 
 
 def input_noise_density(noise_freq, onoise, ac_freq, z):

@@ -7,6 +7,7 @@ import numpy as np
 
 from dowel import measure
 
+# the 1 Gb/s receiver's; a variant gives its own
 UNIT_INTERVAL = 1e-9
 EDGE = 30e-12
 SAMPLES_PER_BIT = 64
@@ -23,6 +24,7 @@ class Receiver:
     cells: tuple
     buffer: object
     loop: object
+    unit_interval: float = UNIT_INTERVAL
 
     def front(self, freq):
         # the main side alone carries the signal, into INN of the first cell
@@ -65,7 +67,7 @@ class Receiver:
     def unit_waveform(self, bits, samples_per_bit=SAMPLES_PER_BIT, response=None):
         # periodic output for a 1 A peak-to-peak NRZ current with the bench's 30 ps edges
         levels = np.repeat(np.where(np.asarray(bits) == 1, 0.5, -0.5), samples_per_bit)
-        step = UNIT_INTERVAL / samples_per_bit
+        step = self.unit_interval / samples_per_bit
         freq = np.fft.rfftfreq(len(levels), step)
         spectrum = np.fft.rfft(levels) * np.sinc(freq * EDGE)
         transfer = (response or self.transimpedance)(freq)
@@ -89,7 +91,7 @@ class Receiver:
         """
         front = lambda freq: amplitude * self.front(freq) * self.loop_factor(freq)
         signal = np.tile(self.unit_waveform(bits, samples_per_bit, front), periods)
-        step = UNIT_INTERVAL / samples_per_bit
+        step = self.unit_interval / samples_per_bit
         for cell in self.cells:
             signal = integrate_cell(cell, signal, step)
         signal = integrate_buffer(self.buffer, signal, step)

@@ -12,6 +12,7 @@ from model import ber, bench, decks, fit
 from model.blocks import Buffer, GainCell, LevelShift, OffsetLoop, Tia, laplace
 from model.decks import SimulationError
 from model.fit import FitError
+from model.variants import RECEIVER
 
 FREQ = np.logspace(5, np.log10(20e9), 107)
 ROOT = Path(__file__).resolve().parent.parent
@@ -175,7 +176,7 @@ def test_decks_hold_the_project_rules(tmp_path):
         assert text.startswith("* ")
         assert text.count("circuits/limiting_amp.sp") == 1
     assert '.include "header.spice"' in chain and f'.include "{netlist}"' in chain
-    for index in decks.CELLS:
+    for index in RECEIVER.cell_numbers:
         assert f"in1p{index} 0 xla.xcell{index}.n1p" in chain
     assert 'let v1_2 = v("xla.xcell2.n1p") - v("xla.xcell2.n1m")' in chain
     assert "noise v(outp,outn) ipd" in decks.receiver_deck("h", netlist)
