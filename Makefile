@@ -13,7 +13,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
 .PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages \
 	layout layout-png crossings gbw-plot controller-bench controller-flow datasheet datasheet-rows \
-	datasheet-curves test-mode-code bathtubs
+	datasheet-curves test-mode-code bathtubs bathtubs-2g
 
 # the test command of the README: unit tests, then the whole sign-off run
 test: pytest rtl-test rtl-synth cosim signoff pending
@@ -156,9 +156,12 @@ test-mode-code: $(PACKAGES) layout cosim
 	  "$$name, limiting_amp extracted" doc/test_mode_code.png
 
 # Bathtubs of the model over PRBS7 and PRBS15 at the three corners, from the bench model's runs:
-# doc/bathtubs.png and build/bathtubs/figures.txt
+# doc/bathtubs.png and build/bathtubs/figures.txt, and for the 2 Gb/s variant doc/bathtubs_2g.png and
+# build/bathtubs_2g/figures.txt
 BATHTUB_CORNERS := tt ss_hot ff_cold
-bathtubs: $(PACKAGES) layout
+SIM_2G := signoff sim signoff/receiver_2g.toml
+RUNS_2G := build/signoff/receiver_2g.sim
+bathtubs: $(PACKAGES) layout bathtubs-2g
 	rm -rf build/bathtubs && mkdir -p build/bathtubs
 	for corner in $(BATHTUB_CORNERS); do \
 	  $(SIM) model --corner $$corner || exit 1; \
@@ -166,3 +169,16 @@ bathtubs: $(PACKAGES) layout
 	done
 	$(PYTHON) -m model.bathtubs doc/bathtubs.png build/bathtubs/figures.txt \
 	  $(foreach corner,$(BATHTUB_CORNERS),$(corner)=build/bathtubs/$(corner))
+
+# signoff sim exits non-zero while a row of the variant is missed, so a run counts when the bench itself
+# printed its last figure.
+bathtubs-2g: $(PACKAGES) layout
+	rm -rf build/bathtubs_2g $(RUNS_2G).model && mkdir -p build/bathtubs_2g
+	for corner in $(BATHTUB_CORNERS); do \
+	  $(SIM_2G) model --corner $$corner; \
+	  grep -q "^bandwidth_mhz = " $(RUNS_2G).model/spec/model/$$corner/command.log || exit 1; \
+	  cp -r $(RUNS_2G).model/spec/model/$$corner build/bathtubs_2g/$$corner || exit 1; \
+	done
+	name="signoff sim signoff/receiver_2g.toml model, commit $$(git rev-parse --short HEAD)"; \
+	$(PYTHON) -m model.bathtubs --receiver receiver_2g --run "$$name" doc/bathtubs_2g.png \
+	  build/bathtubs_2g/figures.txt $(foreach corner,$(BATHTUB_CORNERS),$(corner)=build/bathtubs_2g/$(corner))

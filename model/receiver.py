@@ -13,6 +13,10 @@ EDGE = 30e-12
 SAMPLES_PER_BIT = 64
 # sampling delays searched for the eye, in bits after the bit's start at the input
 WINDOW_BITS = 4
+# Largest step of the limited waveform times the fastest rate of a cell (wn) or of the buffer. Fourth-order
+# Runge-Kutta is stable up to about 2.8 on a real pole and less on a complex pair, and beyond it the waveform
+# grows without bound instead of failing.
+STEP_LIMIT = 2.0
 FREQUENCIES = np.logspace(3, 10.5, 751)
 MIDBAND = measure.MIDBAND_FREQUENCY
 
@@ -89,9 +93,13 @@ class Receiver:
         The TIA, the level shift and the loop stay linear: the loop acts only below a few MHz, and the TIA and
         the shift carry a few tens of mV. The last of the periods is returned, with its time scale.
         """
+        step = self.unit_interval / samples_per_bit
+        fastest = max([cell.wn for cell in self.cells] + [2 * math.pi * self.buffer.f_B])
+        if fastest * step > STEP_LIMIT:
+            raise measure.MeasureError(f"a step of {step * 1e12:.2f} ps is too long for a pole at "
+                                       f"{fastest / 2 / math.pi / 1e9:.3g} GHz in the limited waveform")
         front = lambda freq: amplitude * self.front(freq) * self.loop_factor(freq)
         signal = np.tile(self.unit_waveform(bits, samples_per_bit, front), periods)
-        step = self.unit_interval / samples_per_bit
         for cell in self.cells:
             signal = integrate_cell(cell, signal, step)
         signal = integrate_buffer(self.buffer, signal, step)
