@@ -15,7 +15,7 @@ xlsd tiad lsd vbpls VDD VSS level_shift
 xla lsd lsm lap lan sensep sensen ila VDD VSS limiting_amp_2g
 xbuf lap lan OUTP OUTN icml VDD VSS cml_buffer
 
-xloop OUTP OUTN TEST_EN iloop IN ind VDD VSS offset_loop
+xloop OUTP OUTN TEST_EN iloop IN ind VDD VSS offset_loop_2g
 xdac D5 D4 D3 D2 D1 D0 TEST_EN idac IN ind VDD VSS offset_dac
 xlatch OUTP OUTN TCK TEST_EN COMP VDD VSS strongarm_latch
 

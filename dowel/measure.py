@@ -12,6 +12,9 @@ LAG_STEP = 1e-12
 MIDBAND_FREQUENCY = 30e6
 NOISE_LOW = 1e6
 NOISE_HIGH = 2e9
+# the 2 Gb/s variant: half the unit interval, noise to twice the frequency
+UNIT_INTERVAL_2G = 0.5e-9
+NOISE_HIGH_2G = 4e9
 
 SIGN_CHECK_FREQUENCY = 1e3
 SIGN_CHECK_LIMIT_DEG = 45.0
@@ -195,11 +198,11 @@ def integrate_density(freq, density, low=NOISE_LOW, high=NOISE_HIGH):
     return sum(power_law_segment(grid[k], values[k], grid[k + 1], values[k + 1]) for k in range(len(grid) - 1))
 
 
-def input_noise_ua(noise_freq, onoise, ac_freq, z):
+def input_noise_ua(noise_freq, onoise, ac_freq, z, high=NOISE_HIGH):
     check_arrays(noise_freq, onoise)
     if np.any(onoise < 0):
         raise MeasureError("negative output noise density")
-    output_rms = math.sqrt(integrate_density(noise_freq, onoise ** 2))
+    output_rms = math.sqrt(integrate_density(noise_freq, onoise ** 2, high=high))
     return output_rms / midband(ac_freq, z) * 1e6
 
 

@@ -27,9 +27,9 @@ def read_loop(folder, name):
     return table.scale, measure.tian_return_ratio(*vectors)
 
 
-def post_eye(folder):
+def post_eye(folder, unit=measure.UNIT_INTERVAL):
     table = read_table(folder / "eye.dat", "time")
-    found = measure.eye_figures(table.scale, table.real("vdiff"))
+    found = measure.eye_figures(table.scale, table.real("vdiff"), unit=unit)
     notes = [f"latency {found['latency'] * 1e9:.3f} ns, eye centre {found['centre_phase']:.3f} UI after it "
              f"(half a UI after the mean zero-crossing phase), {found['crossings']} zero crossings in the decided window"]
     figures = [("bits_correct", found["bits_correct"]), ("dj_ui", found["dj_ui"]),
@@ -44,17 +44,29 @@ def post_ac(folder):
     return [(name, found[name]) for name in names], []
 
 
-def post_noise(folder):
+def post_noise(folder, high=measure.NOISE_HIGH):
     noise = read_table(folder / "noise.dat", "frequency")
     ac = read_table(folder / "ac.dat", "frequency")
-    value = measure.input_noise_ua(noise.scale, noise.real("onoise_spectrum"), ac.scale, ac.complex("z"))
+    value = measure.input_noise_ua(noise.scale, noise.real("onoise_spectrum"), ac.scale, ac.complex("z"), high)
     return [("input_noise_ua", value)], []
 
 
-def post_stability(folder):
+def post_eye_2g(folder):
+    return post_eye(folder, measure.UNIT_INTERVAL_2G)
+
+
+def post_noise_2g(folder):
+    return post_noise(folder, measure.NOISE_HIGH_2G)
+
+
+def post_stability_2g(folder):
+    return post_stability(folder, ("h1", "h2", "h3", "h4"))
+
+
+def post_stability(folder, cell_names=("h1", "h2", "h3")):
     loops = {name: read_loop(folder, f"{name}.dat") for name in ("tia_main", "tia_dummy")}
     cells = read_table(folder / "cells.dat", "frequency")
-    responses = {name: cells.complex(name) for name in ("h1", "h2", "h3")}
+    responses = {name: cells.complex(name) for name in cell_names}
     loop_freq, loop_ratio = read_loop(folder, "loop.dat")
     settle = read_table(folder / "settle.dat", "time")
     settle_error = settle.real("v(error)")
@@ -206,7 +218,8 @@ def read_decisions(path):
 BENCHES = {"eye": post_eye, "dac_step": post_dac_step, "ac": post_ac, "noise": post_noise, "stability": post_stability,
            "offset": post_offset, "test_mode": post_test_mode, "open_loop": post_open_loop,
            "loop_under_data": post_loop_under_data, "offset_under_data": post_offset_under_data,
-           "acquisition": post_acquisition, "loop_range": post_loop_range}
+           "acquisition": post_acquisition, "loop_range": post_loop_range, "eye_2g": post_eye_2g,
+           "noise_2g": post_noise_2g, "stability_2g": post_stability_2g}
 
 
 def format_figure(name, value):

@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # Probe sources of the stability bench, and the net that each one joins back when it is shorted
@@ -12,6 +14,9 @@ PORTS = {"IN": "in", "OUTP": "outp", "OUTN": "outn", "IBIAS": "ibias", "TEST_EN"
 # bench elements that the receiver cell does not hold: stimulus, loads and the settling read-out
 BENCH_ONLY = {"vdd", "ipd", "cpd", "rpad", "cpad", "ibias", "rbias", "vlow", "rten", "rtck", "rd5", "rd4",
               "rd3", "rd2", "rd1", "rd0", "cloadp", "cloadn", "eerror"}
+# each receiver and its stability bench; the 2 Gb/s one adds the LOS pin and its load
+VARIANTS = {"1g": ("receiver.sp", "stability.sp", PORTS, BENCH_ONLY),
+            "2g": ("receiver_2g.sp", "stability_2g.sp", {**PORTS, "LOS": "los"}, BENCH_ONLY | {"clos"})}
 
 
 def lines_of(text):
@@ -25,8 +30,8 @@ def lines_of(text):
     return joined
 
 
-def receiver_elements():
-    text = (ROOT / "circuits" / "receiver.sp").read_text()
+def receiver_elements(name="receiver.sp", ports_of=PORTS):
+    text = (ROOT / "circuits" / name).read_text()
     body = []
     ports = None
     for line in lines_of(text):
@@ -37,7 +42,7 @@ def receiver_elements():
             break
         elif ports is not None:
             body.append(words)
-    rename = {port: PORTS[port] for port in ports}
+    rename = {port: ports_of[port] for port in ports}
     elements = set()
     for words in body:
         nodes = [node for node in words[1:] if "=" not in node]
@@ -52,15 +57,15 @@ def receiver_elements():
     return elements
 
 
-def stability_elements():
-    text = (ROOT / "benches" / "stability.sp").read_text()
+def stability_elements(name="stability.sp", bench_only=BENCH_ONLY):
+    text = (ROOT / "benches" / name).read_text()
     control = text.split(".control")[0]
     joined = {}
     elements = []
     for line in lines_of(control):
         words = line.split()
         name = words[0].lower()
-        if name.startswith(".") or name in BENCH_ONLY or name in PROBE_CURRENTS:
+        if name.startswith(".") or name in bench_only or name in PROBE_CURRENTS:
             continue
         if name in PROBES:
             far, near = PROBES[name]
@@ -78,15 +83,18 @@ def stability_elements():
     return found
 
 
-def test_stability_bench_is_the_receiver_with_probes():
-    receiver = receiver_elements()
-    bench = stability_elements()
+@pytest.mark.parametrize("variant", sorted(VARIANTS))
+def test_stability_bench_is_the_receiver_with_probes(variant):
+    circuit, deck, ports, bench_only = VARIANTS[variant]
+    receiver = receiver_elements(circuit, ports)
+    bench = stability_elements(deck, bench_only)
     assert bench - receiver == set(), "in the stability bench but not in the receiver"
     assert receiver - bench == set(), "in the receiver but not in the stability bench"
 
 
-def test_each_probe_cuts_its_loop_once():
-    text = (ROOT / "benches" / "stability.sp").read_text().split(".control")[0]
+@pytest.mark.parametrize("variant", sorted(VARIANTS))
+def test_each_probe_cuts_its_loop_once(variant):
+    text = (ROOT / "benches" / VARIANTS[variant][1]).read_text().split(".control")[0]
     for name, (far, near) in PROBES.items():
         users = [line.split()[0] for line in lines_of(text) if far in line.split()[1:]]
         assert sorted(users) == sorted([name, {"fbm": "xtiam", "fbd": "xtiad", "loopm": "xloop"}[far]])

@@ -1,0 +1,24 @@
+* Input-referred noise of the 2 Gb/s receiver: .noise over the midband transimpedance of the same deck
+.include "$ROOT/circuits/limiting_amp_2g.sp"
+.include "$ROOT/circuits/receiver_2g.sp"
+
+* 10 uA mean photocurrent, with 1 A of AC so that v(outp, outn) reads in Ohm
+ipd 0 pd dc 10u ac 1
+.include "$ROOT/benches/receiver_2g_fixture.inc"
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+ac dec 40 1k 20g
+let z = v(outp) - v(outn)
+wrdata ac.dat z
+
+* default matrix solver: KLU breaks .noise
+noise v(outp,outn) ipd dec 20 1meg 20g
+setplot previous
+wrdata noise.dat onoise_spectrum
+.endc
+.end
