@@ -173,3 +173,18 @@ def test_small_source_swings_5_uapp_about_the_mean():
     assert currents[0] == pytest.approx(10e-6)
     centres = (np.arange(len(bits)) + 0.5) * 1e-9
     assert np.interp(centres, times, currents) == pytest.approx(7.5e-6 + 5e-6 * bits, abs=1e-12)
+
+
+def test_committed_2g_source_is_current_and_twice_as_fast():
+    committed = prbs.OUTPUT_2G.read_text()
+    assert committed == prbs.source_text(bit_ps=prbs.BIT_2G_PS)
+    assert "bits of 500 ps" in committed
+    times, currents = parse_source(committed)
+    bits = prbs.prbs7(prbs.SOURCE_BITS)
+    assert times[-1] == pytest.approx(prbs.SOURCE_BITS * 0.5e-9)
+    centres = (np.arange(len(bits)) + 0.5) * 0.5e-9
+    assert np.interp(centres, times, currents) == pytest.approx(20e-6 * np.array(bits), abs=1e-12)
+    for boundary in range(1, len(bits)):
+        edge = boundary * 0.5e-9 + np.array([-15e-12, 15e-12])
+        assert np.interp(edge, times, currents) == pytest.approx(
+            [20e-6 * bits[boundary - 1], 20e-6 * bits[boundary]], abs=1e-12)
