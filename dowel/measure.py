@@ -557,6 +557,23 @@ PATTERN_BITS = 127
 SETTLED_PERIODS = 3
 
 
+def low_from(time, level, start, supply):
+    """Time after start from which a logic output stays below half the supply."""
+    check_arrays(time, level)
+    if not (math.isfinite(supply) and supply > 0):
+        raise MeasureError("the supply is not a positive finite number")
+    high = level > supply / 2
+    if high[-1]:
+        raise MeasureError(f"the output is still high at the end of the run, {time[-1] * 1e6:.4g} us")
+    index = np.nonzero(high)[0]
+    if index.size == 0:
+        return 0.0
+    last = index[-1]
+    fraction = (level[last] - supply / 2) / (level[last] - level[last + 1])
+    crossing = time[last] + fraction * (time[last + 1] - time[last])
+    return max(0.0, float(crossing) - start)
+
+
 def acquisition_times(time, vdiff, start, tolerance, unit=UNIT_INTERVAL):
     check_arrays(time, vdiff)
     if time[0] != 0:

@@ -17,6 +17,9 @@ DATA_STEP_A = 1e-6
 # held-loop run of the benches offset_under_data, loop_under_data and loop_range: 30 ns to settle from
 # the operating point, one period at the DC balance, then 1 uA more for one period
 HELD_STEP_TIME = 157e-9
+# the same at 2 Gb/s: 1 uA more from the second pattern period, 63.5 ns long
+DATA_STEP_TIME_2G = 64e-9
+DATA_PERIOD_2G = 63.5e-9
 # an acquisition has settled when the mean output is within this much input of its final value
 SETTLED_OFFSET_A = 0.1e-6
 
@@ -142,18 +145,26 @@ def post_offset_under_data(folder):
             ("data_transimpedance_kohm", under_data / 1e3)], []
 
 
-def post_acquisition(folder):
+def post_acquisition(folder, step_time=DATA_STEP_TIME, period=DATA_PERIOD, unit=measure.UNIT_INTERVAL):
     vdiff = read_number(folder / "offset.txt")
     start = read_number(folder / "start.txt")
     data, ac = read_data_gain(folder, "gain.dat")
-    under_data = measure.data_transimpedance(data.scale, data.real("vdiff"), DATA_STEP_TIME, DATA_PERIOD,
+    under_data = measure.data_transimpedance(data.scale, data.real("vdiff"), step_time, period,
                                              DATA_STEP_A, ac.scale, ac.complex("z"))
     run = read_table(folder / "acquire.dat", "time")
-    found = measure.acquisition_times(run.scale, run.real("vdiff"), start, SETTLED_OFFSET_A * under_data)
+    found = measure.acquisition_times(run.scale, run.real("vdiff"), start, SETTLED_OFFSET_A * under_data, unit)
     notes = [f"{found['wrong_bits']} wrong bits in all, latency {found['latency'] * 1e9:.3f} ns"]
     return [("bits_us", found["bits_s"] * 1e6), ("offset_us", found["offset_s"] * 1e6),
             ("settled_mean_mv", found["final_mean"] * 1e3), ("dc_offset_mv", vdiff * 1e3),
             ("data_transimpedance_kohm", under_data / 1e3)], notes
+
+
+def post_acquisition_2g(folder):
+    figures, notes = post_acquisition(folder, DATA_STEP_TIME_2G, DATA_PERIOD_2G, measure.UNIT_INTERVAL_2G)
+    run = read_table(folder / "acquire.dat", "time")
+    los = measure.low_from(run.scale, run.real("v(los)"), read_number(folder / "start.txt"),
+                           read_number(folder / "supply.txt"))
+    return figures + [("los_low_us", los * 1e6)], notes
 
 
 def post_loop_range(folder):
@@ -219,7 +230,8 @@ BENCHES = {"eye": post_eye, "dac_step": post_dac_step, "ac": post_ac, "noise": p
            "offset": post_offset, "test_mode": post_test_mode, "open_loop": post_open_loop,
            "loop_under_data": post_loop_under_data, "offset_under_data": post_offset_under_data,
            "acquisition": post_acquisition, "loop_range": post_loop_range, "eye_2g": post_eye_2g,
-           "noise_2g": post_noise_2g, "stability_2g": post_stability_2g}
+           "noise_2g": post_noise_2g, "stability_2g": post_stability_2g,
+           "acquisition_2g": post_acquisition_2g}
 
 
 def format_figure(name, value):

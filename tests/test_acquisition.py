@@ -123,3 +123,67 @@ def test_post(tmp_path, capsys):
     (tmp_path / "start.txt").unlink()
     assert post.main(["acquisition", "--dir", str(tmp_path)]) == 1
     assert capsys.readouterr().out == ""
+
+
+# LOS during the 2 Gb/s receiver's acquisition
+
+def los_wave(falls, end=10e-6, supply=1.8):
+    time = np.linspace(0, end, 10001)
+    level = np.where(time < falls, supply, 0.0)
+    return time, level
+
+
+def test_los_low_from_its_last_fall():
+    time, level = los_wave(3e-6)
+    assert measure.low_from(time, level, 1e-6, 1.8) == pytest.approx(2e-6, abs=2e-9)
+    assert measure.low_from(time, level, 0.0, 1.8) == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_los_low_from_a_late_glitch():
+    time, level = los_wave(1e-6)
+    level[(time > 6e-6) & (time < 6.5e-6)] = 1.8
+    assert measure.low_from(time, level, 0.0, 1.8) == pytest.approx(6.5e-6, abs=2e-9)
+
+
+def test_los_low_from_the_start():
+    time, level = los_wave(0.0)
+    assert measure.low_from(time, level, 2e-6, 1.8) == 0.0
+
+
+def test_los_still_high_fails():
+    time, level = los_wave(20e-6)
+    with pytest.raises(MeasureError, match="still high"):
+        measure.low_from(time, level, 0.0, 1.8)
+
+
+def test_los_low_from_needs_a_supply():
+    time, level = los_wave(1e-6)
+    with pytest.raises(MeasureError):
+        measure.low_from(time, level, 0.0, float("nan"))
+
+
+def test_post_2g(tmp_path, capsys):
+    # the 1 Gb/s case at twice the rate, with LOS falling 1.2 us after the start
+    time = np.arange(0, 128e-9, 2.5e-12)
+    bits = np.array(prbs7(300), dtype=float)
+    held = 0.4 * (2 * bits[(time // 0.5e-9).astype(int)] - 1) + np.where(time >= 64e-9, 0.0075, 0.0)
+    write_table(tmp_path / "gain.dat", "time", ["vdiff"], [time, held])
+    freq = np.logspace(3, 10, 141)
+    write_table(tmp_path / "ac.dat", "frequency", ["z", "z"], [freq, 80e3 * np.ones_like(freq), 0 * freq])
+    time, vdiff = record(tail=0.00075 * 5)
+    time = time / 2
+    los = np.where(time < 1.2e-6, 1.8, 0.0)
+    write_table(tmp_path / "acquire.dat", "time", ["vdiff", "v(los)"], [time, vdiff, los])
+    (tmp_path / "offset.txt").write_text("2.0e-03\n")
+    (tmp_path / "start.txt").write_text("0\n")
+    (tmp_path / "supply.txt").write_text("1.8\n")
+    assert post.main(["acquisition_2g", "--dir", str(tmp_path)]) == 0
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.split("\n") if line)}
+    assert figures["bits_us"] == pytest.approx(0.75, abs=0.002)
+    assert figures["data_transimpedance_kohm"] == pytest.approx(7.5, rel=1e-3)
+    assert figures["los_low_us"] == pytest.approx(1.2, abs=0.002)
+
+    (tmp_path / "supply.txt").unlink()
+    assert post.main(["acquisition_2g", "--dir", str(tmp_path)]) == 1
+    assert capsys.readouterr().out == ""

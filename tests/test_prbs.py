@@ -188,3 +188,17 @@ def test_committed_2g_source_is_current_and_twice_as_fast():
         edge = boundary * 0.5e-9 + np.array([-15e-12, 15e-12])
         assert np.interp(edge, times, currents) == pytest.approx(
             [20e-6 * bits[boundary - 1], 20e-6 * bits[boundary]], abs=1e-12)
+
+
+def test_committed_2g_repeating_source_has_no_seam():
+    committed = prbs.REPEAT_OUTPUT_2G.read_text()
+    assert committed == prbs.repeating_text(bit_ps=prbs.BIT_2G_PS)
+    times, currents, repeat = parse_repeating(committed)
+    assert times[-1] - repeat == pytest.approx(63.5e-9)
+    segment = times >= repeat
+    unrolled_times = np.concatenate([times[~segment]] + [times[segment] + k * 63.5e-9 for k in range(3)])
+    unrolled = np.concatenate([currents[~segment]] + [currents[segment]] * 3)
+    keep = np.concatenate(([True], np.diff(unrolled_times) > 0))
+    bits = prbs.prbs7(3 * 127)
+    centres = (np.arange(len(bits)) + 0.5) * 0.5e-9
+    assert np.interp(centres, unrolled_times[keep], unrolled[keep]) == pytest.approx(20e-6 * np.array(bits), abs=1e-12)
