@@ -8,9 +8,10 @@ from pathlib import Path
 import gdstk
 
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "res": (66, 13), "licon": (66, 44),
-          "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+          "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44),
+          "m3": (70, 20),
           "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20)}
-TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5)}
+TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5)}
 
 GRID = 0.005
 STRIP = 0.29          # contacted diffusion beside a gate
@@ -520,9 +521,10 @@ def gain_cell():
     return d.cell, plan
 
 
-def la_bias(plan):
-    """The tail bias at the gain cell's height, its rails and tail line level with the cell's."""
-    d = Drawing("la_bias")
+def la_bias(plan, name="la_bias", pfet_units=BIAS_PFET_UNITS):
+    """The tail bias at the gain cell's height, its rails and tail line level with the cell's. pfet_units gives
+    the pfets' fingers on each drain net, so that a longer limiter can take more output units."""
+    d = Drawing(name)
     resistor_width, resistor_length = BIAS_RESISTOR
     resistor_span = resistor_length + 2 * HEAD
     x_res = 1.1
@@ -578,15 +580,16 @@ def la_bias(plan):
     d.box("m1", mn2.xs("ns")[-1], y0 - 0.95, ns_x + 0.115, y0 - 0.65)
     d.box("m1", ns_x - 0.115, right[3] - 0.1, ns_x + 0.115, y0 - 0.65)
 
-    # pfets under the VDD rail in one n-well: the mirror and the six output units on one diffusion, gates on
+    # pfets under the VDD rail in one n-well: the mirror and the output units on one diffusion, gates on
     # one bar above, the mirror's diode and its copy in the middle
     finger, length = BIAS_PFET
-    order = ["VTAIL"] * (BIAS_PFET_UNITS["VTAIL"] // 4) + ["pb", "IREF"] + ["VTAIL"] * (BIAS_PFET_UNITS["VTAIL"] // 4)
-    assert all(order.count(net) * 2 == units for net, units in BIAS_PFET_UNITS.items())
+    order = ["VTAIL"] * (pfet_units["VTAIL"] // 4) + ["pb", "IREF"] + ["VTAIL"] * (pfet_units["VTAIL"] // 4)
+    assert all(order.count(net) * 2 == units for net, units in pfet_units.items())
     strips = pair_strips(order, "VDD", 1)
     gates = [("bottom", 0)] + [("top", "pb")] * (2 * len(order)) + [("bottom", len(strips) - 1)]
     y1p = plan.vdd[0] - 1.0
     pfets = Row(d, 2.4, y1p - finger, finger, length, strips, gates, kind="p")
+    assert pfets.x1 + 0.4 <= width, "the n-well runs past the bias"
     mirror = pfets.xs("pb")[0]
     d.box("li", mirror - 0.085, pfets.y1, mirror + 0.085, pfets.y1 + 0.405)
     pfets.stripes({"VDD"}, plan.vdd[0] + 0.3)
@@ -625,11 +628,16 @@ def la_bias(plan):
 
 
 def limiting_amp(cell, plan, bias, bias_plan):
-    d = Drawing("limiting_amp")
+    return chain(cell, plan, bias, bias_plan, "limiting_amp", 3).cell
+
+
+def chain(cell, plan, bias, bias_plan, name, count):
+    """count gain cells in a row on the bias at their left; returns the drawing."""
+    d = Drawing(name)
     pitch = plan.width + GAP
-    for index in range(3):
+    for index in range(count):
         d.cell.add(gdstk.Reference(cell, (index * pitch, 0)))
-    right = 2 * pitch + plan.width
+    right = (count - 1) * pitch + plan.width
 
     # Bias at the left, its rails and tail line level with the cells'
     bias_x = -GAP - bias_plan["width"]
@@ -637,7 +645,7 @@ def limiting_amp(cell, plan, bias, bias_plan):
 
     # Between neighbours: the stage-to-stage routes, where each output track runs straight into the next cell's
     # input track, P and N alike, and the rails and the tail line
-    for x0 in [-GAP] + [index * pitch + plan.width for index in range(2)]:
+    for x0 in [-GAP] + [index * pitch + plan.width for index in range(count - 1)]:
         x1 = x0 + GAP
         if x0 > 0:
             for y in (plan.track_p, plan.track_n):
@@ -657,19 +665,24 @@ def limiting_amp(cell, plan, bias, bias_plan):
     d.label("m2", "IREF", bias_x + 0.3, bias_plan["iref"])
     d.label("m1", "VDD", -GAP / 2, (plan.vdd[0] + plan.vdd[1]) / 2)
     d.label("m1", "VSS", -GAP / 2, (plan.vss[0] + plan.vss[1]) / 2)
-    return d.cell
+    return d
 
 
-def main(folder):
+def write(folder, *cells):
+    """Each cell and what it references into folder/CELL.gds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    cell, plan = gain_cell()
-    bias, bias_plan = la_bias(plan)
-    top = limiting_amp(cell, plan, bias, bias_plan)
-    for drawn in (cell, bias, top):
+    for drawn in cells:
         library = gdstk.Library(name=drawn.name, unit=1e-6, precision=1e-9)
         library.add(drawn, *drawn.dependencies(True))
         library.write_gds(folder / f"{drawn.name}.gds", timestamp=STAMP)
+
+
+def main(folder):
+    cell, plan = gain_cell()
+    bias, bias_plan = la_bias(plan)
+    top = limiting_amp(cell, plan, bias, bias_plan)
+    write(folder, cell, bias, top)
 
 
 if __name__ == "__main__":
