@@ -67,14 +67,17 @@ operating-points:
 	$(PYTHON) doc/operating_points.py rst "Typical (tt, 1.8 V, 27 C)" build/op/tt \
 	  "Slow-cold crossing (ss, 1.71 V, 0 C)" build/op/ss_cold
 
-# GDS of the drawn limiting amplifier in build/gds/: the gain cell, the tail bias and the assembly
+# GDS of the drawn limiting amplifiers in build/gds/: the gain cell, the tail biases and both assemblies
 layout: $(PACKAGES)
 	$(PYTHON) layout/limiting_amp.py build/gds
+	$(PYTHON) layout/limiting_amp_2g.py build/gds
 
-# plots of the drawn gain cell and limiting amplifier for the design notes
+# plots of the drawn gain cell and limiting amplifiers for the design notes
 layout-png: layout
 	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/gain_cell.gds -rd png=doc/gain_cell_layout.png
 	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/limiting_amp.gds -rd png=doc/limiting_amp_layout.png \
+	  -rd width=1800
+	klayout -zz -r doc/layout_plot.py -rd gds=build/gds/limiting_amp_2g.gds -rd png=doc/limiting_amp_2g_layout.png \
 	  -rd width=1800
 
 # the gain cell's response beside the best resistively loaded pair at tt, doc/gain_cell_vs_pair.png
