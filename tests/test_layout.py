@@ -10,11 +10,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "limiting_amp.py"
+SCRIPT_2G = ROOT / "layout" / "limiting_amp_2g.py"
 PORTS = {"gain_cell": {"INP", "INN", "OUTP", "OUTN", "VTAIL", "VDD", "VSS"},
          "la_bias": {"IREF", "VTAIL", "VDD", "VSS"},
          "limiting_amp": {"INP", "INN", "OUTP", "OUTN", "IREF", "VDD", "VSS"}}
+PORTS_2G = {"la_bias_2g": {"IREF", "VTAIL", "VDD", "VSS"},
+            "limiting_amp_2g": {"INP", "INN", "OUTP", "OUTN", "SENSEP", "SENSEN", "IREF", "VDD", "VSS"}}
+POLY = (66, 20)
 LICON = (66, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 
 
 def load_script(path=SCRIPT):
@@ -25,51 +31,57 @@ def load_script(path=SCRIPT):
 
 
 LAYOUT = load_script()
+LAYOUT_2G = load_script(SCRIPT_2G)
 
 
-def draw(script, folder):
+def draw(script, folder, names=PORTS):
     subprocess.run([sys.executable, str(script), str(folder)], check=True, cwd=ROOT)
-    return {name: gdstk.read_gds(folder / f"{name}.gds").top_level()[0] for name in PORTS}
+    return {name: gdstk.read_gds(folder / f"{name}.gds").top_level()[0] for name in names}
 
 
 @pytest.fixture(scope="module")
 def cells(tmp_path_factory):
-    return draw(SCRIPT, tmp_path_factory.mktemp("gds"))
+    drawn = draw(SCRIPT, tmp_path_factory.mktemp("gds"))
+    drawn.update(draw(SCRIPT_2G, tmp_path_factory.mktemp("gds_2g"), PORTS_2G))
+    return drawn
 
 
-def test_rebuild_is_identical(tmp_path):
+@pytest.mark.parametrize("script, names", [(SCRIPT, PORTS), (SCRIPT_2G, PORTS_2G)], ids=["1g", "2g"])
+def test_rebuild_is_identical(tmp_path, script, names):
     for folder in ("first", "second"):
-        draw(SCRIPT, tmp_path / folder)
-    for name in PORTS:
+        draw(script, tmp_path / folder, names)
+    for name in names:
         assert (tmp_path / "first" / f"{name}.gds").read_bytes() == (tmp_path / "second" / f"{name}.gds").read_bytes()
 
 
-@pytest.mark.parametrize("name", sorted(PORTS))
+@pytest.mark.parametrize("name", sorted({**PORTS, **PORTS_2G}))
 def test_every_port_is_labelled_on_its_metal(cells, name):
     cell = cells[name]
-    assert {label.text for label in cell.labels} == PORTS[name]
+    assert {label.text for label in cell.labels} == {**PORTS, **PORTS_2G}[name]
     for label in cell.labels:
         shapes = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (label.layer, 20)]
         assert label.texttype == 5
         assert any(polygon.contain(label.origin) for polygon in shapes), f"{name}: {label.text} lies off its metal"
 
 
-@pytest.mark.parametrize("name", sorted(PORTS))
+@pytest.mark.parametrize("name", sorted({**PORTS, **PORTS_2G}))
 def test_shapes_lie_on_the_5_nm_grid(cells, name):
     for polygon in cells[name].copy(f"{name}_flat").flatten().polygons:
         steps = polygon.points / 0.005
         assert abs(steps - steps.round()).max() < 1e-6
 
 
-def test_limiter_places_three_gain_cells_and_the_bias(cells):
-    placed = [reference.cell.name for reference in cells["limiting_amp"].references]
-    assert sorted(placed) == ["gain_cell"] * 3 + ["la_bias"]
-    origins = sorted(reference.origin[0] for reference in cells["limiting_amp"].references
+@pytest.mark.parametrize("name, bias, count", [("limiting_amp", "la_bias", 3), ("limiting_amp_2g", "la_bias_2g", 4)])
+def test_limiter_places_its_gain_cells_and_the_bias(cells, name, bias, count):
+    placed = [reference.cell.name for reference in cells[name].references]
+    assert sorted(placed) == ["gain_cell"] * count + [bias]
+    origins = sorted(reference.origin[0] for reference in cells[name].references
                      if reference.cell.name == "gain_cell")
-    assert origins[1] - origins[0] == pytest.approx(origins[2] - origins[1])
+    assert len({round(right - left, 3) for left, right in zip(origins, origins[1:])}) == 1
 
 
-def test_stage_routes_are_equal_on_both_sides(cells):
+@pytest.mark.parametrize("name, count", [("limiting_amp", 3), ("limiting_amp_2g", 4)])
+def test_stage_routes_are_equal_on_both_sides(cells, name, count):
     cell, plan = LAYOUT.gain_cell()
     # each input track leaves the cell at the height where the previous cell's output track arrives
     for net, y in (("INP", plan.track_p), ("OUTP", plan.track_p), ("INN", plan.track_n), ("OUTN", plan.track_n)):
@@ -77,15 +89,46 @@ def test_stage_routes_are_equal_on_both_sides(cells):
     assert plan.track_p != plan.track_n
     # the links between cells: one met2 box a side in each gap, of one length
     gaps = []
-    for polygon in cells["limiting_amp"].polygons:
+    for polygon in cells[name].polygons:
         (x0, y0), (x1, y1) = polygon.bounding_box()
         for y in (plan.track_p, plan.track_n):
             if (polygon.layer, polygon.datatype) == MET2 and y0 < y < y1 and x0 > 0 and x1 - x0 == pytest.approx(LAYOUT.GAP):
                 gaps.append((round(x0, 3), round(y, 3), round(x1 - x0, 3)))
-    assert len(gaps) == 4
+    assert len(gaps) == 2 * (count - 1)
     assert len({length for _, _, length in gaps}) == 1
     assert sorted({x for x, _, _ in gaps}) == sorted({round(plan.width + index * (plan.width + LAYOUT.GAP), 3)
-                                                      for index in range(2)})
+                                                      for index in range(count - 1)})
+
+
+def shapes(cell, layer):
+    return [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == layer]
+
+
+def test_sense_tracks_leave_the_second_cell_alike(cells):
+    top = cells["limiting_amp_2g"]
+    _, plan = LAYOUT.gain_cell()
+    gap = 2 * plan.width + LAYOUT.GAP, 2 * (plan.width + LAYOUT.GAP)
+    tracks = {label.text: label.origin for label in top.labels if label.text in ("SENSEP", "SENSEN")}
+    metal = shapes(top, MET3)
+    vias = shapes(top, VIA2)
+    assert len(metal) == 2 and len(vias) == 2
+    # one track for each label, in the gap after the second cell, both of the same size and span
+    spans = {}
+    for net, (x, y) in tracks.items():
+        (box,) = [box for box in metal if box[0][0] <= x <= box[1][0] and box[0][1] <= y <= box[1][1]]
+        assert gap[0] < box[0][0] and box[1][0] < gap[1]
+        assert box[1][1] == pytest.approx(plan.height)
+        spans[net] = box
+    widths = {net: tuple(round(b - a, 3) for a, b in zip(*box)) for net, box in spans.items()}
+    assert widths["SENSEP"] == widths["SENSEN"]
+    assert spans["SENSEP"][0][1] == spans["SENSEN"][0][1]
+    # the two tracks stand symmetrically about the middle of the gap
+    middle = (gap[0] + gap[1]) / 2
+    assert tracks["SENSEP"][0] - middle == pytest.approx(middle - tracks["SENSEN"][0])
+    # each via drops onto its own stage route: SENSEP onto the lower, SENSEN onto the upper
+    for net, route in (("SENSEP", plan.track_p), ("SENSEN", plan.track_n)):
+        (via,) = [box for box in vias if spans[net][0][0] <= box[0][0] and box[1][0] <= spans[net][1][0]]
+        assert (via[0][1] + via[1][1]) / 2 == pytest.approx(route)
 
 
 def schematic_devices(cell):
@@ -127,6 +170,28 @@ def test_bias_table_matches_the_schematic():
         fingers = LAYOUT.BIAS_PFET_UNITS[net]
         assert devices[device] == pytest.approx((finger * fingers, length, fingers))
     assert devices["xrs"][:2] == pytest.approx(LAYOUT.BIAS_RESISTOR)
+
+
+def test_bias_2g_table_matches_its_schematic():
+    devices = schematic_devices("la_bias_2g")
+    finger, length = LAYOUT.BIAS_PFET
+    for device, net in (("xmp2", "pb"), ("xmp1", "IREF"), ("xmpo", "VTAIL")):
+        fingers = LAYOUT_2G.PFET_UNITS[net]
+        assert devices[device] == pytest.approx((finger * fingers, length, fingers))
+    # the rest is la_bias, device for device
+    devices.pop("xmpo")
+    reference = schematic_devices("la_bias")
+    reference.pop("xmpo")
+    assert devices == reference
+
+
+def test_bias_2g_adds_only_output_fingers(cells):
+    def poly_shapes(cell):
+        return len([polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == POLY])
+
+    # each finger is a gate stripe and its contact head
+    added = LAYOUT_2G.PFET_UNITS["VTAIL"] - LAYOUT.BIAS_PFET_UNITS["VTAIL"]
+    assert poly_shapes(cells["la_bias_2g"]) - poly_shapes(cells["la_bias"]) == 2 * added
 
 
 def test_tail_order_centres_each_tail_on_the_reference():
@@ -197,3 +262,24 @@ def test_fault_patch_drops_one_gate_contact(tmp_path, cells):
     cell, _ = LAYOUT.gain_cell()
     inn = next(label for label in cell.labels if label.text == "INN")
     assert corner[1] < inn.origin[1] < corner[1] + 0.5
+
+
+def test_fault_patch_ties_sensen_to_the_sensep_route(tmp_path, cells):
+    copy = tmp_path / "project"
+    (copy / "layout").mkdir(parents=True)
+    shutil.copy(SCRIPT, copy / "layout")
+    shutil.copy(SCRIPT_2G, copy / "layout")
+    patch = ROOT / "tests" / "faults" / "sense_via_shorted.patch"
+    text = patch.read_text()
+    assert text.startswith("This is a deliberate test bug")
+    assert re.search(r"^\+\+\+ b/layout/limiting_amp_2g\.py", text, re.M)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], check=True, cwd=copy)
+    broken = draw(copy / "layout" / "limiting_amp_2g.py", tmp_path / "gds", PORTS_2G)
+
+    # only the SENSEN via moves, down to the lower route under its own track
+    _, plan = LAYOUT.gain_cell()
+    before = sorted(shapes(cells["limiting_amp_2g"], VIA2))
+    after = sorted(shapes(broken["limiting_amp_2g"], VIA2))
+    assert shapes(broken["limiting_amp_2g"], MET3) == shapes(cells["limiting_amp_2g"], MET3)
+    assert [(via[1][1] + via[0][1]) / 2 for via in before] == pytest.approx([plan.track_p, plan.track_n])
+    assert [(via[1][1] + via[0][1]) / 2 for via in after] == pytest.approx([plan.track_p, plan.track_p])
