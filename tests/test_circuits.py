@@ -9,9 +9,12 @@ KIT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_
 MOS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 PARENTS = {"limiting_amp", "receiver"}
 # blocks drawn in layout/, whose wiring capacitance comes from extraction
-DRAWN = {"gain_cell", "la_bias", "limiting_amp"}
+DRAWN = {"gain_cell", "la_bias", "limiting_amp", "la_bias_2g", "limiting_amp_2g"}
 # configurations of kind analog that check the drawn blocks
-DRAWN_CONFIGS = ["gain_cell", "limiting_amp"]
+DRAWN_CONFIGS = ["gain_cell", "limiting_amp", "limiting_amp_2g"]
+# the drawn blocks of each receiver's configuration
+RECEIVERS = {"receiver": {"gain_cell", "la_bias", "limiting_amp"},
+             "receiver_2g": {"gain_cell", "la_bias_2g", "limiting_amp_2g"}}
 FILES = sorted((ROOT / "circuits").glob("*.sp"))
 
 
@@ -82,11 +85,13 @@ def test_drawn_cells_have_no_wire_loads(cell):
 
 
 def test_drawn_cells_are_simulated_extracted():
-    receiver = tomllib.loads((ROOT / "signoff" / "receiver.toml").read_text())
     checked = set()
     for name in DRAWN_CONFIGS:
         checked |= set(tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())["library"]["cells"])
     assert checked == DRAWN
-    layouts = {entry["name"]: entry.get("layout", "") for entry in receiver.get("cell", [])}
-    for cell in DRAWN:
-        assert layouts.get(cell), f"{cell} has no layout key in signoff/receiver.toml"
+    assert set().union(*RECEIVERS.values()) == DRAWN
+    for name, cells in RECEIVERS.items():
+        receiver = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())
+        layouts = {entry["name"]: entry.get("layout", "") for entry in receiver.get("cell", [])}
+        for cell in cells:
+            assert layouts.get(cell), f"{cell} has no layout key in signoff/{name}.toml"
