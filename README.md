@@ -130,8 +130,9 @@ receiver, and the open items):
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 stands on the pending list; `make test` fails on SIGNOFF FAIL or ERROR.
 
-Other targets: `make layout` draws the gain cell, its tail bias and the limiting amplifier into `build/gds/`
-(also part of `make test`), `make layout-png` renders `doc/limiting_amp_layout.png` and `doc/gain_cell_layout.png`, `make sizing` writes the gm/ID tables into
+Other targets: `make layout` draws the gain cell, the tail biases and both limiting amplifiers (three cells, and
+the 2 Gb/s variant's four) into `build/gds/` (also part of `make test`), `make layout-png` renders
+`doc/limiting_amp_layout.png`, `doc/limiting_amp_2g_layout.png` and `doc/gain_cell_layout.png`, `make sizing` writes the gm/ID tables into
 `build/sizing/`, `make operating-points` rewrites `doc/operating_points.rst`, `make generated` rewrites the
 generated decks and the PRBS7 sources. `make bathtubs` draws the model's bathtubs (`doc/bathtubs.png`),
 `make gbw-plot` the gain cell beside the best resistively loaded pair (`doc/gain_cell_vs_pair.png`),
