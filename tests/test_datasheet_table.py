@@ -235,3 +235,28 @@ def test_sources_of_logic_and_configured_benches():
     assert source_of("gbw_advantage", ["configured"], ["gain_cell"]) == "schematic with gain_cell extracted"
     assert source_of("ac", ["schematic"]) == "schematic"
     assert source_of("model", ["schematic"], ["gain_cell"]) == "model"
+
+
+def test_configuration_with_only_its_own_rows(tmp_path):
+    # the 2 Gb/s variant: corners and rows in one file, no specification's rows, nothing expected of it
+    config = tmp_path / "variant.toml"
+    config.write_text('kind = "models"\nkit = "sky130"\n'
+                      '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+                      '[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.71\ntemp = 100\n'
+                      '[[spec]]\nname = "bandwidth_2g"\nfigure = "ac.bandwidth_mhz"\nmin = 1400\nunit = "MHz"\n'
+                      'about = "upper -3 dB frequency"\n')
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\nbandwidth_2g,tt,1980,MHz,schematic\n"
+                                     "bandwidth_2g,ss_hot,1700,MHz,schematic\n")
+    (spec / "table.md").write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                                   "|---|---|---|---|---|---|---|---|\n"
+                                   "| upper -3 dB frequency | at least 1400 | 1700 | MHz | ss_hot | 1700 | 1980 | "
+                                   "met on the schematic |\n")
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    text = TABLE.render(tmp_path / "run", "the variant's run", config, pending, ROOT)
+    assert "Rows of the specification" not in text and "Every row is the project's own" in text
+    rows = table_rows(text)
+    assert set(rows) == {"bandwidth_2g"}
+    assert cells(rows["bandwidth_2g"])[1:5] == ["at least 1400 MHz", "1980", "1700", "1700 at ss_hot"]
