@@ -4,6 +4,8 @@ SHELL := /bin/bash
 SIGNOFF_CONFIG := signoff/receiver.toml
 SIM := signoff sim $(SIGNOFF_CONFIG)
 RUNS := build/signoff/receiver.sim
+SIM_2G := signoff sim signoff/receiver_2g.toml
+RUNS_2G := build/signoff/receiver_2g.sim
 PYTHON ?= python3
 NGSPICE_SCRIPTS ?= $(dir $(shell command -v ngspice))../share/ngspice/scripts
 RTL_BUILD := build/rtl
@@ -11,7 +13,7 @@ PACKAGES := build/python-packages.stamp
 # every configuration in signoff/, in name order: the drawn blocks (gain_cell, limiting_amp) before the receiver
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 
-.PHONY: test pytest signoff pending eye sizing operating-points generated rtl-test rtl-synth cosim packages \
+.PHONY: test pytest signoff pending eye eye-2g sizing operating-points generated rtl-test rtl-synth cosim packages \
 	layout layout-png crossings gbw-plot controller-bench controller-flow datasheet datasheet-rows \
 	datasheet-curves test-mode-code bathtubs
 
@@ -48,6 +50,11 @@ pending:
 eye: $(PACKAGES) layout
 	$(SIM) eye --corner tt
 	$(PYTHON) -m dowel.eyeplot $(RUNS).eye/spec/eye/tt build/eye_tt.png
+
+# the 2 Gb/s receiver at typical: PRBS7 eye at 2 Gb/s, and its plot in build/eye_2g_tt.png
+eye-2g: $(PACKAGES) layout
+	$(SIM_2G) eye --corner tt
+	$(PYTHON) -m dowel.eyeplot $(RUNS_2G).eye/spec/eye/tt build/eye_2g_tt.png --rate-gbps 2
 
 # gm/ID tables at the three corners and the slow-cold crossing (ss, 1.71 V, 0 C)
 sizing:
@@ -131,6 +138,7 @@ $(RTL_BUILD)/offset_search.so: rtl/offset_search.sv
 # Datasheet: its rows' table and curves from one sign-off run (DATASHEET_RUN, its folder, and DATASHEET_NAME,
 # for example "the sign-off run of commit fc210bf"), and the test-mode code from its own sweep at tt.
 DATASHEET_RUN ?= build/signoff/receiver
+DATASHEET_RUN_2G ?= build/signoff/receiver_2g
 DATASHEET_NAME ?=
 TEST_MODE_CODE := build/datasheet/test_mode_code
 TEST_MODE_OFFSETS := $(shell $(PYTHON) -c "print(','.join(f'{-14 + 0.7 * k:.1f}u' for k in range(41)))")
@@ -140,6 +148,8 @@ datasheet: datasheet-rows datasheet-curves test-mode-code
 datasheet-rows: $(PACKAGES)
 	@test -n "$(DATASHEET_NAME)" || { echo "give DATASHEET_NAME, the name of the run in $(DATASHEET_RUN)"; exit 1; }
 	$(PYTHON) doc/datasheet_table.py $(DATASHEET_RUN) "$(DATASHEET_NAME)"
+	$(PYTHON) doc/datasheet_table.py $(DATASHEET_RUN_2G) "$(DATASHEET_NAME)" --config signoff/receiver_2g.toml \
+	  --output doc/datasheet_rows_2g.rst
 
 datasheet-curves: $(PACKAGES)
 	@test -n "$(DATASHEET_NAME)" || { echo "give DATASHEET_NAME, the name of the run in $(DATASHEET_RUN)"; exit 1; }
@@ -147,6 +157,9 @@ datasheet-curves: $(PACKAGES)
 	  --corner tt --corner ss_hot --corner ff_cold
 	$(PYTHON) doc/datasheet_plots.py input-noise $(DATASHEET_RUN)/spec "$(DATASHEET_NAME)" doc/input_noise.png \
 	  --corner tt --corner ss_hot
+	$(PYTHON) doc/datasheet_plots.py transimpedance $(DATASHEET_RUN_2G)/spec "$(DATASHEET_NAME)" \
+	  doc/transimpedance_2g.png --corner tt --corner ss_hot --corner ff_cold
+	$(PYTHON) -m dowel.eyeplot $(DATASHEET_RUN_2G)/spec/eye/tt doc/eye_2g_tt.png --rate-gbps 2
 
 # test-mode search at tt on 41 injected offsets from -14 to +14 uA, about 40 minutes on two cores
 SWEEP_CORES ?= 2

@@ -1,6 +1,6 @@
-"""Eye diagram of an eye-bench run: python3 -m dowel.eyeplot RUN_FOLDER OUT.png"""
+"""Eye diagram of an eye-bench run: python3 -m dowel.eyeplot RUN_FOLDER OUT.png [--rate-gbps 2]"""
 
-import sys
+import argparse
 from pathlib import Path
 
 import numpy as np
@@ -22,19 +22,20 @@ def fold(time, vdiff, latency, unit=measure.UNIT_INTERVAL, window=2):
     return traces
 
 
-def plot(folder, target):
+def plot(folder, target, unit=measure.UNIT_INTERVAL):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     table = read_table(Path(folder) / "eye.dat", "time")
-    found = measure.eye_figures(table.scale, table.real("vdiff"))
+    found = measure.eye_figures(table.scale, table.real("vdiff"), unit=unit)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for phase, value in fold(table.scale, table.real("vdiff"), found["latency"]):
+    for phase, value in fold(table.scale, table.real("vdiff"), found["latency"], unit):
         axes.plot(phase, value * 1e3, color="tab:blue", linewidth=0.4, alpha=0.35)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("OUTP - OUTN (mV)")
-    axes.set_title(f"PRBS7, 1 Gb/s, 20 uApp: {found['bits_correct']} of 254 bits, DJ {found['dj_ui']:.3f} UI",
+    axes.set_title(f"PRBS7, {1e-9 / unit:g} Gb/s, 20 uApp: {found['bits_correct']} of 254 bits, "
+                   f"DJ {found['dj_ui']:.3f} UI",
                    fontsize=9)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -42,6 +43,9 @@ def plot(folder, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit(__doc__)
-    plot(sys.argv[1], sys.argv[2])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run_folder", type=Path)
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--rate-gbps", type=float, default=1.0)
+    arguments = parser.parse_args()
+    plot(arguments.run_folder, arguments.output, 1e-9 / arguments.rate_gbps)

@@ -107,3 +107,17 @@ def test_stability_2g_needs_four_cells(tmp_path):
     done, figures = post("stability_2g", tmp_path)
     assert done.returncode == 1 and figures == {}
     assert "h4" in done.stderr
+
+
+def test_eye_plot_folds_at_the_2_gbps_interval(tmp_path):
+    from dowel import eyeplot
+    write_eye(tmp_path, 0.5e-9, 128e-9)
+    table = read_table(tmp_path / "eye.dat", "time")
+    traces = eyeplot.fold(table.scale, table.real("vdiff"), 0.3e-9, unit=0.5e-9)
+    assert 250 <= len(traces) <= 256
+    assert all(phase.min() >= 0 and phase.max() <= 2 + 1e-9 for phase, _ in traces)
+    # a trace starts half a UI before a boundary, so its middle UI holds one whole bit
+    phase, value = traces[100]
+    assert abs(np.interp(1.0, phase, value)) == pytest.approx(0.3, abs=0.01)
+    eyeplot.plot(tmp_path, tmp_path / "eye.png", 0.5e-9)
+    assert (tmp_path / "eye.png").stat().st_size > 1000
