@@ -278,7 +278,7 @@ def loop_deck(header, netlist, sense_level, main_level, dummy_level, variant=REC
         f"vmain main 0 dc {main_level:.6f}",
         f"vdummy dummy 0 dc {dummy_level:.6f}",
         "vten ten 0 0",
-        "xloop sensep sensen ten iloop main dummy vdd 0 offset_loop",
+        f"xloop sensep sensen ten iloop main dummy vdd 0 {variant.offset_loop}",
         ".control",
     ] + PREAMBLE + [
         "op",

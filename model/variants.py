@@ -15,6 +15,7 @@ class Variant:
     cells: int
     tia: str
     limiter: str
+    offset_loop: str
     bias: str
     noise_band: tuple
     sense_cell: int = 0
@@ -44,8 +45,8 @@ class Variant:
 
 
 # The 1 Gb/s model integrates the noise over its whole .noise sweep, as it always has.
-RECEIVER = Variant(name="receiver", bit_rate=1e9, cells=3, tia="tia", limiter="limiting_amp", bias="bias",
-                   noise_band=(1e6, 10e9))
+RECEIVER = Variant(name="receiver", bit_rate=1e9, cells=3, tia="tia", limiter="limiting_amp",
+                   offset_loop="offset_loop", bias="bias", noise_band=(1e6, 10e9))
 RECEIVER_2G = Variant(name="receiver_2g", bit_rate=2e9, cells=4, tia="tia_2g", limiter="limiting_amp_2g",
-                      bias="bias_2g", noise_band=(1e6, 4e9), sense_cell=2)
+                      offset_loop="offset_loop_2g", bias="bias_2g", noise_band=(1e6, 4e9), sense_cell=2)
 VARIANTS = {variant.name: variant for variant in (RECEIVER, RECEIVER_2G)}

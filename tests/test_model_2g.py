@@ -47,7 +47,10 @@ def test_variants_known_answers():
     assert RECEIVER.unit_interval == pytest.approx(1e-9, rel=1e-12)
     assert RECEIVER_2G.noise_band == (1e6, 4e9) and RECEIVER.noise_band == (1e6, 10e9)
     assert RECEIVER_2G.cell_numbers == (1, 2, 3, 4) and RECEIVER.cell_numbers == (1, 2, 3)
-    assert (RECEIVER_2G.tia, RECEIVER_2G.limiter, RECEIVER_2G.bias) == ("tia_2g", "limiting_amp_2g", "bias_2g")
+    assert (RECEIVER_2G.tia, RECEIVER_2G.limiter, RECEIVER_2G.offset_loop, RECEIVER_2G.bias) == (
+        "tia_2g", "limiting_amp_2g", "offset_loop_2g", "bias_2g")
+    assert (RECEIVER.tia, RECEIVER.limiter, RECEIVER.offset_loop, RECEIVER.bias) == (
+        "tia", "limiting_amp", "offset_loop", "bias")
     assert RECEIVER_2G.sense_cell == 2 and RECEIVER.sense_cell == 0
     assert RECEIVER_2G.limiter_nets == ("lad", "lsm", "lap", "lan", "sensep", "sensen", "ila", "vdd", "0")
     assert RECEIVER.limiter_nets == ("lad", "lsm", "lap", "lan", "ila", "vdd", "0")
@@ -110,6 +113,7 @@ def test_decks_of_the_variant(tmp_path):
     assert "in1p5" not in chain
     assert "wrdata signal.dat v_in v_tia v_ls" in chain and "v2_4 v_out" in chain
     assert "rilos ilos 0 10k" in loop and "riloop" not in loop
+    assert "xloop sensep sensen ten iloop main dummy vdd 0 offset_loop_2g" in loop
     assert f'{ROOT}/circuits/receiver_2g.sp"' in whole and f'{ROOT}/benches/receiver_2g_fixture.inc"' in whole
     assert "noise v(outp,outn) ipd dec 20 1meg 10g" in whole
 
@@ -120,6 +124,7 @@ def test_decks_of_the_1g_receiver_have_no_detector(tmp_path):
     cells = decks.netlist_cells(path)
     text = decks.chain_deck("h", path, cells) + decks.loop_deck("h", path, 1.46, 0.82, 0.82)
     assert "los_detector" not in text and "ilos" not in text and "_2g" not in text
+    assert "vdd 0 offset_loop\n" in text
     assert "in1p4" not in text and "in1p3" in text
 
 
