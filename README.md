@@ -134,7 +134,8 @@ Other targets: `make layout` draws the gain cell, the tail biases and both limit
 the 2 Gb/s variant's four) into `build/gds/` (also part of `make test`), `make layout-png` renders
 `doc/limiting_amp_layout.png`, `doc/limiting_amp_2g_layout.png` and `doc/gain_cell_layout.png`, `make sizing` writes the gm/ID tables into
 `build/sizing/`, `make operating-points` rewrites `doc/operating_points.rst`, `make generated` rewrites the
-generated decks and the PRBS7 sources. `make bathtubs` draws the model's bathtubs (`doc/bathtubs.png`),
+generated decks and the PRBS7 sources. `make bathtubs` draws the model's bathtubs (`doc/bathtubs.png`, and
+`doc/bathtubs_2g.png` at 2 Gb/s through `make bathtubs-2g`),
 `make gbw-plot` the gain cell beside the best resistively loaded pair (`doc/gain_cell_vs_pair.png`),
 `make controller-bench` and `make controller-flow` run the controller's Icarus bench and its OpenROAD flow,
 `make test-mode-code` sweeps the test-mode reading against an injected offset, and `make datasheet-rows` and
