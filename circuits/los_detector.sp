@@ -1,0 +1,97 @@
+* Loss-of-signal detector of the 2 Gb/s receiver
+*
+* A small preamplifier and a weak-inversion max rectifier follow the second gain cell. A replica of both, fed
+* with the sense nodes' common mode plus and minus the threshold, sets the level that the comparator compares
+* the rectified signal with, so the rectifier's curvature and the preamplifier's gain drop out of the
+* threshold. The threshold is IREF times a res_high_po resistor, as the TIA's R_T is. While LOS is high, more
+* current is steered into the threshold string, which gives the hysteresis. TEST_EN forces LOS high.
+
+.subckt los_detector SENSEP SENSEN IREF TEST_EN LOS VDD VSS
+
+* reference, 1 uA a finger
+xmr0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=2.9 as=3.19 pd=26.1 ps=28.7
+
+* preamplifier
+xmap ap SENSEN at VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xman an SENSEP at VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmat at IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=2.9 as=3.19 pd=26.1 ps=28.7
+xrap VDD ap VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xran VDD an VSS sky130_fd_pr__res_high_po w=0.35 l=22
+
+* rectifier
+xmrp VDD ap rect VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrn VDD an rect VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt rect IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcf rect VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* common mode of the sense nodes
+xrcp SENSEP cm VSS sky130_fd_pr__res_high_po w=0.35 l=150
+xrcn SENSEN cm VSS sky130_fd_pr__res_high_po w=0.35 l=150
+xccm cm VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* threshold string, hi and lo about cm
+xrth hi cm VSS sky130_fd_pr__res_high_po w=0.35 l=66
+xrtl cm lo VSS sky130_fd_pr__res_high_po w=0.35 l=66
+
+* replica preamplifier and rectifier, four units of each in parallel so that their mismatch, which moves
+* the threshold directly, is half that of the signal side
+xmbp1 bp lo bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp2 bp lo bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp3 bp lo bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbp4 bp lo bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn1 bn hi bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn2 bn hi bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn3 bn hi bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn4 bn hi bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbt bt IREF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=80 ad=11.6 as=11.89 pd=104.4 ps=107
+xrbp1 VDD bp VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xrbp2 VDD bp VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xrbp3 VDD bp VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xrbp4 VDD bp VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xrbn1 VDD bn VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xrbn2 VDD bn VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xrbn3 VDD bn VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xrbn4 VDD bn VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xmqp VDD bp ref VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.74
+xmqn VDD bn ref VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.74
+xmqt ref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xcq ref VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* threshold currents, 0.1 uA a finger
+xmtn tgp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd tgp tgp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+xmpn tgn tgp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+xmnd tgn tgn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+xmp1 hi tgp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
+xmn1 lo tgn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
+
+* hysteresis currents, steered into the string while LOS is high
+xmp2 p2 tgp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xms1 hi losb p2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2 VSS los p2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2 n2 tgn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xms3 lo los n2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms4 VDD losb n2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* comparator, first stage
+xmc1 o1 rect ct VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.74
+xmc2 o2 ref ct VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.74
+xmct ct IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xml1 o1 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xml2 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* second stage, high while ref is above rect
+xmo2 lossig o2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmot lossig IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+
+* LOS = lossig or TEST_EN
+xmg1 x1 lossig VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmg2 losb TEST_EN x1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmg3 losb lossig VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmg4 losb TEST_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmi1 los losb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi2 los losb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmo1 LOS losb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmo3 LOS losb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends los_detector
