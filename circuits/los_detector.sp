@@ -11,18 +11,21 @@
 * reference, 1 uA a finger
 xmr0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=2.9 as=3.19 pd=26.1 ps=28.7
 
-* preamplifier
-xmap ap SENSEN at VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xman an SENSEP at VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmat at IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=2.9 as=3.19 pd=26.1 ps=28.7
-xrap VDD ap VSS sky130_fd_pr__res_high_po w=0.35 l=22
-xran VDD an VSS sky130_fd_pr__res_high_po w=0.35 l=22
+* preamplifier, a gain near 2, degenerated so that it stays linear up to the deassert level
+xmap ap SENSEN sa VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xman an SENSEP sb VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrs sa sb VSS sky130_fd_pr__res_high_po w=0.35 l=4.2
+xmsa sa IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=15 ad=2.32 as=2.61 pd=20.9 ps=23.5
+xmsb sb IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=15 ad=2.32 as=2.61 pd=20.9 ps=23.5
+xrap VDD ap VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
+xran VDD an VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
 
-* rectifier
-xmrp VDD ap rect VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrn VDD an rect VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrt rect IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcf rect VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* rectifier, fast enough to follow the data, then averaged
+xmrp VDD ap rect VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrn VDD an rect VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrt rect IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+xrf rect rectf VSS sky130_fd_pr__res_high_po w=0.35 l=55
+xcf rectf VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * common mode of the sense nodes
 xrcp SENSEP cm VSS sky130_fd_pr__res_high_po w=0.35 l=150
@@ -33,29 +36,29 @@ xccm cm VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrth hi cm VSS sky130_fd_pr__res_high_po w=0.35 l=66
 xrtl cm lo VSS sky130_fd_pr__res_high_po w=0.35 l=66
 
-* replica preamplifier and rectifier, four units of each in parallel so that their mismatch, which moves
-* the threshold directly, is half that of the signal side
-xmbp1 bp lo bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp2 bp lo bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp3 bp lo bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbp4 bp lo bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn1 bn hi bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn2 bn hi bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn3 bn hi bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbn4 bn hi bt VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmbt bt IREF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=80 ad=11.6 as=11.89 pd=104.4 ps=107
-xrbp1 VDD bp VSS sky130_fd_pr__res_high_po w=0.35 l=22
-xrbp2 VDD bp VSS sky130_fd_pr__res_high_po w=0.35 l=22
-xrbp3 VDD bp VSS sky130_fd_pr__res_high_po w=0.35 l=22
-xrbp4 VDD bp VSS sky130_fd_pr__res_high_po w=0.35 l=22
-xrbn1 VDD bn VSS sky130_fd_pr__res_high_po w=0.35 l=22
-xrbn2 VDD bn VSS sky130_fd_pr__res_high_po w=0.35 l=22
-xrbn3 VDD bn VSS sky130_fd_pr__res_high_po w=0.35 l=22
-xrbn4 VDD bn VSS sky130_fd_pr__res_high_po w=0.35 l=22
-xmqp VDD bp ref VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.74
-xmqn VDD bn ref VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.74
-xmqt ref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-xcq ref VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* replica preamplifier and rectifier, two units of each in parallel, so that their mismatch, which moves
+* the threshold directly, is 0.7 of the signal side's
+xmbp1 bp lo ba1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn1 bn hi bb1 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrbs1 ba1 bb1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.2
+xmba1 ba1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=15 ad=2.32 as=2.61 pd=20.9 ps=23.5
+xmbb1 bb1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=15 ad=2.32 as=2.61 pd=20.9 ps=23.5
+xrbp1 VDD bp VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
+xrbn1 VDD bn VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
+xmbp2 bp lo ba2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmbn2 bn hi bb2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrbs2 ba2 bb2 VSS sky130_fd_pr__res_high_po w=0.35 l=4.2
+xmba2 ba2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=15 ad=2.32 as=2.61 pd=20.9 ps=23.5
+xmbb2 bb2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=15 ad=2.32 as=2.61 pd=20.9 ps=23.5
+xrbp2 VDD bp VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
+xrbn2 VDD bn VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
+xmqp1 VDD bp ref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqp2 VDD bp ref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqn1 VDD bn ref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqn2 VDD bn ref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqt ref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 nf=20 ad=2.9 as=3.19 pd=26.1 ps=28.7
+xrq ref reff VSS sky130_fd_pr__res_high_po w=0.35 l=55
+xcq reff VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * threshold currents, 0.1 uA a finger
 xmtn tgp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,15 +77,15 @@ xms3 lo los n2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 xms4 VDD losb n2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator, first stage
-xmc1 o1 rect ct VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.74
-xmc2 o2 ref ct VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.74
-xmct ct IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xmc1 o1 rectf ct VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.74
+xmc2 o2 reff ct VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.74
+xmct ct IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.74
 xml1 o1 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xml2 o2 o1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage, high while ref is above rect
 xmo2 lossig o2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmot lossig IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+xmot lossig IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=9.16 ps=11.74
 
 * LOS = lossig or TEST_EN
 xmg1 x1 lossig VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,32 @@
+* LOS thresholds: PRBS7 at 2 Gb/s falling from 16 to 3.8 uApp, then rising from 4 to 16 uApp, each from its own operating point
+.include "$ROOT/circuits/limiting_amp_2g.sp"
+.include "$ROOT/circuits/receiver_2g.sp"
+.include "$ROOT/benches/los_ramp.inc"
+
+.include "$ROOT/benches/receiver_2g_fixture.inc"
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(los) v(envelope) v(vdd)
+
+* falling amplitude; the operating point must converge on its own, not fall back to a transient start
+op
+let los_op = v(los)
+echo "Note: operating point converged, LOS at $&los_op V"
+tran 1n 0.85u 0 100p
+linearize v(los) v(envelope) v(vdd)
+wrdata fall.dat v(los) v(envelope) v(vdd)
+
+* rising amplitude
+alter vselect dc=0
+op
+let los_op = v(los)
+echo "Note: operating point converged, LOS at $&los_op V"
+tran 1n 0.85u 0 100p
+linearize v(los) v(envelope) v(vdd)
+wrdata rise.dat v(los) v(envelope) v(vdd)
+.endc
+.end
