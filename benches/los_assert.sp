@@ -1,7 +1,7 @@
-* LOS assert level: PRBS7 at 2 Gb/s falling from 16 to 3.8 uApp from the operating point
+* LOS assert level: PRBS7 at 2 Gb/s about a 10 uA mean, falling from 13 to 3.5 uApp from the operating point
 .include "$ROOT/circuits/limiting_amp_2g.sp"
 .include "$ROOT/circuits/receiver_2g.sp"
-.include "$ROOT/benches/los_ramp.inc"
+.include "$ROOT/benches/los_fall.inc"
 
 .include "$ROOT/benches/receiver_2g_fixture.inc"
 
@@ -16,7 +16,7 @@ save v(los) v(envelope) v(vdd)
 op
 let los_op = v(los)
 echo "Note: operating point converged, LOS at $&los_op V"
-tran 1n 0.85u 0 100p
+tran 1n 0.38u 0 100p
 linearize v(los) v(envelope) v(vdd)
 wrdata fall.dat v(los) v(envelope) v(vdd)
 .endc

@@ -1,4 +1,4 @@
-* LOS after steps of the light: dark, 20 uApp PRBS7 with runs of 72 identical bits from 0.1 us, dark from 2.6 us
+* LOS after steps of the light: dark, 20 uApp PRBS7 with runs of 72 identical bits from 0.1 us, dark from 1.5 us
 .include "$ROOT/circuits/limiting_amp_2g.sp"
 .include "$ROOT/circuits/receiver_2g.sp"
 .include "$ROOT/benches/los_step.inc"
@@ -16,7 +16,7 @@ save v(los) v(vdd)
 op
 let los_op = v(los)
 echo "Note: operating point converged, LOS at $&los_op V"
-tran 1n 3.6u 0 100p
+tran 1n 2.2u 0 100p
 linearize v(los) v(vdd)
 wrdata step.dat v(los) v(vdd)
 .endc

@@ -1,4 +1,4 @@
-* LOS thresholds: PRBS7 at 2 Gb/s falling from 16 to 3.8 uApp, then rising from 4 to 16 uApp, each from its own operating point
+* LOS thresholds: PRBS7 at 2 Gb/s about a 10 uA mean, falling from 16 to 3 uApp, then rising from 3 to 16 uApp, each from its own operating point, at 9 dB/us across the thresholds
 .include "$ROOT/circuits/limiting_amp_2g.sp"
 .include "$ROOT/circuits/receiver_2g.sp"
 .include "$ROOT/benches/los_ramp.inc"
@@ -16,7 +16,7 @@ save v(los) v(envelope) v(vdd)
 op
 let los_op = v(los)
 echo "Note: operating point converged, LOS at $&los_op V"
-tran 1n 0.85u 0 100p
+tran 1n 0.98u 0 100p
 linearize v(los) v(envelope) v(vdd)
 wrdata fall.dat v(los) v(envelope) v(vdd)
 
@@ -25,7 +25,7 @@ alter vselect dc=0
 op
 let los_op = v(los)
 echo "Note: operating point converged, LOS at $&los_op V"
-tran 1n 0.85u 0 100p
+tran 1n 0.74u 0 100p
 linearize v(los) v(envelope) v(vdd)
 wrdata rise.dat v(los) v(envelope) v(vdd)
 .endc
