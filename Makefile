@@ -30,15 +30,22 @@ $(PACKAGES): requirements.txt
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-# every configuration: the drawn cells first, then the receiver, which simulates them extracted
+# Every configuration at once, each into its own log, printed in name order when all have ended. The runs
+# share no folder, and the two receivers' runs fill each other's idle cores at their ends.
 signoff: $(PACKAGES) layout
 	mkdir -p build
+	rm -f build/signoff-*.status
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; \
+	wait; \
 	status=0; \
 	for config in $(CONFIGS); do \
-	  log=build/signoff-$$(basename $$config .toml).log; \
-	  signoff run $$config 2>&1 | tee $$log; \
-	  [ $${PIPESTATUS[0]} = 0 ] || status=1; \
-	  case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff-$$name.log; \
+	  [ "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	  case "$$(tail -n 1 build/signoff-$$name.log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	exit $$status
 
@@ -160,6 +167,7 @@ datasheet-curves: $(PACKAGES)
 	$(PYTHON) doc/datasheet_plots.py transimpedance $(DATASHEET_RUN_2G)/spec "$(DATASHEET_NAME)" \
 	  doc/transimpedance_2g.png --corner tt --corner ss_hot --corner ff_cold
 	$(PYTHON) -m dowel.eyeplot $(DATASHEET_RUN_2G)/spec/eye/tt doc/eye_2g_tt.png --rate-gbps 2
+	$(PYTHON) doc/los_hysteresis.py $(DATASHEET_RUN_2G)/spec/los_threshold/tt "$(DATASHEET_NAME)" doc/los_hysteresis.png
 
 # test-mode search at tt on 41 injected offsets from -14 to +14 uA, about 40 minutes on two cores
 SWEEP_CORES ?= 2

@@ -49,7 +49,7 @@ def main(argv=None):
     axes.set_title(f"LOS against amplitude, hysteresis {figures['los_hysteresis']:.2f} dB")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(loc="center right", fontsize=8)
-    figure.text(0.01, 0.01, f"{arguments.name}; schematic", fontsize=7, color="0.3")
+    figure.text(0.01, 0.01, f"{arguments.name}; schematic with limiting_amp_2g extracted", fontsize=7, color="0.3")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(arguments.png)
     print(f"wrote {arguments.png}")
