@@ -114,6 +114,7 @@ generated:
 	$(PYTHON) sizing/gmid.py deck > sizing/gmid.sp
 	$(PYTHON) -m dowel.prbs
 	$(PYTHON) -m benches.gbw_advantage deck > benches/gbw_advantage.sp
+	$(PYTHON) -m dowel.los generate
 
 # the controller's self-checking bench and reset test in Icarus (also the command bench controller)
 rtl-test: controller-bench

@@ -9,6 +9,9 @@ cancels the mean photocurrent and the offset at the TIA inputs, so the receiver 
 operation. In test mode the loop is opened and a 6-bit current DAC, a StrongARM latch and a search
 controller read the receiver's offset with no light, for a production tester.
 
+A second top cell of the same IP runs at 2 Gb/s with a fourth gain cell, and adds a loss-of-signal output
+(section 2 Gb/s variant). The sections before it describe the 1 Gb/s receiver.
+
 Pins
 ----
 
@@ -80,7 +83,7 @@ divides the output noise from 1 MHz to 2 GHz by the midband transimpedance.
 Power
 -----
 
-The bench eye of the CI run of commit 8d3de7a (schematic with limiting_amp extracted) printed the mean
+The bench eye of the CI run of commit dc8d849 (schematic with limiting_amp extracted) printed the mean
 supply power while receiving PRBS7 at 20 uApp:
 
 =========  =========  ================
@@ -104,7 +107,7 @@ Main curves
    :alt: Differential transimpedance against frequency at tt, ss_hot and ff_cold
 
 Differential transimpedance against frequency with the offset loop closed at the 10 uA mean, at tt, ss_hot
-and ff_cold (bench ac of the CI run of commit 8d3de7a, schematic with limiting_amp extracted).
+and ff_cold (bench ac of the CI run of commit dc8d849, schematic with limiting_amp extracted).
 The lower corner is the offset loop's crossing and the upper one the chain's bandwidth. The dashed line is
 the specification's 80 dBOhm.
 
@@ -120,7 +123,7 @@ correlation (bench eye of the CI run of commit 8d3de7a, schematic with limiting_
 
 Input-referred noise density, the output noise density of ``.noise`` over the magnitude of the
 transimpedance at each frequency, from 1 MHz to 2 GHz at tt and ss_hot (bench noise of the CI run of
-commit 8d3de7a, schematic with limiting_amp extracted). The density is near 6.2 to 6.5 pA/rtHz from 100
+commit dc8d849, schematic with limiting_amp extracted). The density is near 6.2 to 6.5 pA/rtHz from 100
 to 300 MHz and rises towards both ends of the band.
 
 .. image:: bathtubs.png
@@ -244,6 +247,121 @@ la_bias       31.9 by 27.6      880 um^2
    :alt: Drawn limiting amplifier: the tail bias at the left, then the three gain cells
 
 The drawn limiting amplifier (``make layout-png``), signal from left to right.
+
+2 Gb/s variant
+--------------
+
+The 2 Gb/s receiver (``circuits/receiver_2g.sp``) is a second top cell of the same IP. It takes the same
+photodiode, bias and tester pins, drives OUTP and OUTN at 2 Gb/s into the same load, and adds the output LOS.
+Its chain is the 1 Gb/s chain with a fourth gain cell and a TIA of lower transimpedance (R_T near 1.23 kOhm,
+where the 1 Gb/s TIA has 2.3 kOhm), and its offset loop has a weaker error amplifier, so that the lower
+cutoff stays below 1 MHz with the chain's extra gain. A loss-of-signal detector watches the second gain cell's
+outputs. The test mode is the 1 Gb/s receiver's, with the same controller and procedure.
+
+=========  =========  ===============================  ====================================================
+Pin        Direction  Level                            Function
+=========  =========  ===============================  ====================================================
+LOS        out        1.8 V CMOS, 10 fF load           high while the input amplitude is below the assert
+                                                       level; forced high while TEST_EN is high
+=========  =========  ===============================  ====================================================
+
+Every other pin is as in section Pins. The operating conditions are those of section Operating conditions,
+with the photocurrent's NRZ at 2 Gb/s.
+
+Performance of the 2 Gb/s variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The variant's rows are the project's own, with the 1 Gb/s limits carried over at twice the rate, and every
+bench simulates its four-cell limiter extracted (``limiting_amp_2g``, from ``layout/limiting_amp_2g.py``);
+"schematic with limiting_amp_2g extracted" below means that. The rows of the loss-of-signal detector follow
+in the same table.
+
+.. include:: datasheet_rows_2g.rst
+
+The table is written by ``make datasheet-rows`` from the run in ``build/signoff/receiver_2g``
+(``DATASHEET_RUN_2G``). The noise row integrates the output noise from 1 MHz to 4 GHz.
+
+Loss of signal
+~~~~~~~~~~~~~~
+
+LOS rises when the amplitude of the light's data falls below the assert level and falls again once it
+rises above the deassert level. The detector has no clock. While TEST_EN is high it holds LOS high, so LOS is
+valid with TEST_EN low only. The levels below are read from amplitude ramps of PRBS7 at 2 Gb/s about the
+10 uA working mean, which cross the thresholds at 9 dB/us; the detector lags by about 40 ns, so the ramps read
+the assert level about 0.35 dB lower and the deassert level about 0.35 dB higher than a held amplitude would
+give (the CI run of commit dc8d849, schematic with limiting_amp_2g extracted).
+
+==========================================  ==========  ==========  ==========  ==============
+Figure                                      tt          ss_hot      ff_cold     Row's limit
+==========================================  ==========  ==========  ==========  ==============
+Assert level (uApp)                         8.29      7.72      9.37      4 to 12
+Deassert level (uApp)                       11.5      10.9      12.3      at most 16
+Hysteresis (dB)                             2.85      3.01      2.36      1.5 to 6
+Time to LOS settled after a step (us)       0.081      0.079      0.50      at most 10
+LOS transitions under runs of 72 bits       0      0      0      0
+==========================================  ==========  ==========  ==========  ==============
+
+The time is the later of the two steps of the light, from dark to 20 uApp and back. After the light comes,
+LOS may move while the offset loop takes up the 10 uA of mean photocurrent, and it has settled within the
+time above. Over 30 mismatch seeds at tt the assert level is not yet within its row: in the same run 28 of the 30 seeds give 7.42 uApp on average with a sigma of 1.33 uApp (3.42 to 11.42 uApp at 3 sigma, against 4 to 12), and in two seeds LOS never falls at 16 uApp, so the table shows no value for the row. The row is
+listed as open in ``signoff/pending``.
+
+.. image:: los_hysteresis.png
+   :alt: LOS against input amplitude at tt, falling and rising
+
+LOS against the input amplitude at tt, from the two ramps of the bench los_threshold (the CI run of commit dc8d849, schematic with
+limiting_amp_2g extracted, ``doc/los_hysteresis.py``).
+
+Main curves of the 2 Gb/s variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: eye_2g_tt.png
+   :alt: Eye of OUTP - OUTN at tt, 2 Gb/s
+
+Eye of OUTP - OUTN at tt, two PRBS7 periods at 2 Gb/s and 20 uApp folded after the latency found by
+correlation (bench eye of the CI run of commit dc8d849, schematic with limiting_amp_2g extracted).
+
+.. image:: transimpedance_2g.png
+   :alt: Differential transimpedance of the 2 Gb/s variant at tt, ss_hot and ff_cold
+
+Differential transimpedance of the 2 Gb/s variant against frequency with the offset loop closed at the
+10 uA mean, at tt, ss_hot and ff_cold (bench ac of the CI run of commit dc8d849, schematic with limiting_amp_2g extracted).
+
+.. image:: bathtubs_2g.png
+   :alt: BER bathtubs of the 2 Gb/s variant from the model
+
+BER bathtubs of the 2 Gb/s variant, from the model over PRBS7 and PRBS15 at 2 Gb/s at the three corners
+(model, fitted from the bench model's block runs with limiting_amp_2g extracted; ``make bathtubs-2g`` at
+commit 782af5d). With the threshold at the centre the sensitivity over PRBS15 is 8.6, 8.3 and 9.7 uApp at
+tt, ss_hot and ff_cold. The row sensitivity_2g takes the worse of PRBS7 and PRBS15 with the threshold 2 uA off
+centre on either side: 13.3, 13.1 and 14.7 uApp.
+
+Power, layout and acquisition of the 2 Gb/s variant
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench eye of the CI run of commit dc8d849 printed a mean supply power of 16.2 mW at tt, 15.3 mW at ss_hot and 18.0 mW at
+ff_cold while receiving PRBS7 at 20 uApp, detector included.
+
+The four-cell limiter is drawn as the three-cell one: four references of the same gain cell and the tail
+bias ``la_bias_2g``, with equal routes between the stages and the sense tracks of the detector brought out
+on metal 3 between the second and the third cell. ``signoff run signoff/limiting_amp_2g.toml`` checks it (DRC
+in KLayout and Magic, LVS, extraction and the project's row limiter_gain_2g, at least 40 dB: 49.0 dB at
+ff_cold, extracted, in the same CI script).
+
+================  ================  ==========
+Cell              Size (um)         Area
+================  ================  ==========
+limiting_amp_2g   194.9 by 27.6     5374 um^2
+la_bias_2g        31.9 by 27.6      880 um^2
+================  ================  ==========
+
+.. image:: limiting_amp_2g_layout.png
+   :alt: Drawn four-cell limiting amplifier
+
+Acquisition was measured once at tt, outside CI, with the detector's first design (design notes, section
+2 Gb/s receiver, Acquisition): with data flowing, the bits are right 1.5 us after power-up and at once after
+TEST_EN falls, and the offset settles within 0.1 uA 6.9 us after power-up and 12.1 us after TEST_EN falls.
+Both runs show a step of the mean output near 15.3 us whose cause is still open. ss_hot was not run.
 
 Behaviour at the crossings
 --------------------------
