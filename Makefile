@@ -184,8 +184,6 @@ test-mode-code: $(PACKAGES) layout cosim
 # doc/bathtubs.png and build/bathtubs/figures.txt, and for the 2 Gb/s variant doc/bathtubs_2g.png and
 # build/bathtubs_2g/figures.txt
 BATHTUB_CORNERS := tt ss_hot ff_cold
-SIM_2G := signoff sim signoff/receiver_2g.toml
-RUNS_2G := build/signoff/receiver_2g.sim
 bathtubs: $(PACKAGES) layout bathtubs-2g
 	rm -rf build/bathtubs && mkdir -p build/bathtubs
 	for corner in $(BATHTUB_CORNERS); do \

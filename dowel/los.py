@@ -9,11 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from dowel.measure import MeasureError
-from dowel.prbs import PERIOD, prbs7
+from dowel.prbs import BIT_2G_PS as BIT_PS, EDGE_PS, PERIOD, prbs7
 from dowel.wrdata import DataError, read_table
 
-BIT_PS = 500
-EDGE_PS = 30
 RUN_BITS = 72
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 RAMP_OUTPUT = BENCHES / "los_ramp.inc"
