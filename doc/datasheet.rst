@@ -69,6 +69,11 @@ listed as open in ``signoff/pending`` reads pending.
 
 .. include:: datasheet_rows.rst
 
+The jitter rows are read from the DC operating point over the first two pattern periods, before the offset
+loop settles under data. Once it has settled, the residual offset under data (row offset_under_data) moves the
+decision threshold and splits the rising and falling crossings, so the jitter in steady operation is larger.
+No bench of the project measures it.
+
 The table is written by ``doc/datasheet_table.py`` from the ``spec/values.csv`` and ``spec/table.md`` of a
 sign-off run. To write it again from another run, for example the last CI run in ``build/signoff/receiver``:
 
@@ -278,6 +283,11 @@ in the same table.
 
 .. include:: datasheet_rows_2g.rst
 
+The row jitter_2g, like the 1 Gb/s jitter rows, is read from the DC operating point over the first two pattern
+periods, before the offset loop settles under data. Once it has settled, the residual offset under data moves
+the decision threshold and splits the rising and falling crossings, so the jitter in steady operation is
+larger. No bench of the project measures it.
+
 The table is written by ``make datasheet-rows`` from the run in ``build/signoff/receiver_2g``
 (``DATASHEET_RUN_2G``). The noise row integrates the output noise from 1 MHz to 4 GHz.
 
@@ -287,9 +297,11 @@ Loss of signal
 LOS rises when the amplitude of the light's data falls below the assert level and falls again once it
 rises above the deassert level. The detector has no clock. While TEST_EN is high it holds LOS high, so LOS is
 valid with TEST_EN low only. The levels below are read from amplitude ramps of PRBS7 at 2 Gb/s about the
-10 uA working mean, which cross the thresholds at 9 dB/us; the detector lags by about 40 ns, so the ramps read
-the assert level about 0.35 dB lower and the deassert level about 0.35 dB higher than a held amplitude would
-give (the CI run of commit dc8d849, schematic with limiting_amp_2g extracted).
+10 uA working mean, which cross the thresholds at 9 dB/us (the CI run of commit dc8d849, schematic with
+limiting_amp_2g extracted). The detector lags near its thresholds, so the ramps read the assert level lower and
+the deassert level higher than a held amplitude would give, and a held amplitude sees less hysteresis than the
+table shows. No bench of the project holds an amplitude near the thresholds, so the levels at a held amplitude
+are not given.
 
 ==========================================  ==========  ==========  ==========  ==============
 Figure                                      tt          ss_hot      ff_cold     Row's limit

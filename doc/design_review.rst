@@ -4,7 +4,7 @@ Design review
 The plan of the receiver was reviewed before design work, by reviewers who had only the specification and the
 plan, and the plan was fixed as below. A second reading of the plan later added R1 and R2, and a review of the
 first landing R3 to R8, the comparison of the gain cell with a plain pair R9, and a review of the signed-off
-receiver R10 to R21. Each finding names
+receiver R10 to R21, and a reading of its documents R22. Each finding names
 the run or test that covers it now. A row of the sign-off table (``signoff/receiver.toml``) is named by its
 name; "every corner" means tt, ss_hot and ff_cold.
 
@@ -300,3 +300,9 @@ name; "every corner" means tt, ss_hot and ff_cold.
      - minor
      - None yet: the interleaved resistors with end dummies come with the level shift's layout.
      - Row level_shift_match (30 seeds at tt).
+   * - R22
+     - The jitter rows were tabled without their start at the operating point, and the LOS text gave a
+       ramp correction (40 ns, 0.35 dB) that held amplitudes contradict.
+     - moderate
+     - Conditions stated, figures withdrawn.
+     - Datasheet: Performance, Loss of signal.

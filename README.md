@@ -50,7 +50,7 @@ variant.
 | controller_setup | at least 0 ns | 1.67 ns | slow (ss_100C_1v60) | routed on sky130hd, bench controller_flow |
 | controller_hold | at least 0 ns | 0.19 ns | fast (ff_n40C_1v95) | routed on sky130hd, bench controller_flow |
 | controller_routing (violations) | 0 | 0 | | routed on sky130hd, bench controller_flow |
-| jitter (stretch) | at most 0.1 UI | 0.012 UI | ff_cold | extracted, bench eye |
+| jitter (stretch) | at most 0.1 UI | 0.012 UI | ff_cold | extracted, bench eye, from the operating point |
 | sensitivity (stretch) | at most 15 uApp | 12.6 uApp | ff_cold | model, bench model (worse of PRBS7 and PRBS15, threshold 2 uA off centre) |
 
 The project's own rows, from its design review, are in the same run:
@@ -111,7 +111,7 @@ The run ends SIGNOFF OPEN, with one row on the pending list.
 | noise_2g (1 MHz to 4 GHz) | at most 0.7 uA rms | 0.57 uA rms | tt | extracted, bench noise (.noise) |
 | offset_2g (30 seeds, 3 sigma) | within 2 uA | -0.05 to +0.05 uA | tt | extracted, bench offset |
 | power_2g | at most 30 mW | 16.2 mW | tt | extracted, bench eye |
-| jitter_2g | at most 0.1 UI | 0.021 UI | tt | extracted, bench eye |
+| jitter_2g | at most 0.1 UI | 0.021 UI | tt | extracted, bench eye, from the operating point |
 | tia_stability_2g | at least 45 deg | 61.5 deg | ss_hot | extracted, bench stability |
 | gain_cell_stability_2g (each of the four cells in place) | at most 1 dB | 0.17 dB | ff_cold | extracted, bench stability |
 | offset_loop_stability_2g | at least 45 deg | 76.2 deg | ff_cold | extracted, bench stability |
