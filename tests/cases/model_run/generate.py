@@ -53,9 +53,15 @@ def shift(s):
 def cell_solve(s, current1, current2):
     # node 1: y1 V1 + Gmf V2 = I1, node 2: -Gm2 V1 + y2 V2 = I2; Gm2 Gmf R^2 = 1 and equal RC give zeta = 1/sqrt(2)
     capacitance = math.sqrt(1 + GM2 * GMF * R * R) / (R * 2 * math.pi * RECEIVER["cell_natural"])
-    y = 1 / R + s * capacitance
-    determinant = y * y + GM2 * GMF
-    return (y * current1 - GMF * current2) / determinant, (GM2 * current1 + y * current2) / determinant
+    # With y = a + jb the determinant is y^2 + Gm2 Gmf. The quotients are written out in real parts: complex
+    # division forms the small imaginary part of y / determinant at low frequency as the difference of two large
+    # products, whose last digits follow numpy's SIMD path and so the host; b ((Gm2 Gmf - a^2) - b^2) does not.
+    a, b, g = 1 / R, s.imag * capacitance, GM2 * GMF
+    real, imag = a * a - b * b + g, 2 * a * b
+    magnitude = real * real + imag * imag
+    one_over = (real - 1j * imag) / magnitude
+    y_over = (a * (a * a + b * b + g) + 1j * b * ((g - a * a) - b * b)) / magnitude
+    return y_over * current1 - GMF * one_over * current2, GM2 * one_over * current1 + y_over * current2
 
 
 def loop(s, cells):
