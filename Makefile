@@ -30,22 +30,16 @@ $(PACKAGES): requirements.txt
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration at once, each into its own log, printed in name order when all have ended. The runs
-# share no folder, and the two receivers' runs fill each other's idle cores at their ends.
+# Every configuration, one after another, each into its own log: each run takes every core, so two at once
+# only doubled the wall time of each simulation and let long ones reach their time-outs.
 signoff: $(PACKAGES) layout
 	mkdir -p build
-	rm -f build/signoff-*.status
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
-	done; \
-	wait; \
 	status=0; \
 	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  cat build/signoff-$$name.log; \
-	  [ "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
-	  case "$$(tail -n 1 build/signoff-$$name.log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 || status=1; \
+	  cat $$log; \
+	  case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; \
 	exit $$status
 

@@ -181,7 +181,7 @@ Simulate the whole receiver at typical and write its eye plot to `build/eye_tt.p
     make cosim eye
 
 Pass the tests (unit tests, the short RTL run, then the whole sign-off runs of the drawn cells and of both
-receivers, at once, and the open items):
+receivers, one after another, and the open items):
 
     make test
 
